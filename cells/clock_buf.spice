@@ -1,0 +1,64 @@
+.subckt clock_buf p1 p1e p2 p2e ph1 ph1b ph2 ph2b top1 top2 stb1 stb2 stb3 vddd vss
+
+* PHASE 1 AND COMPLEMENT
+XMa1n p1n p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, light load on the 100 ohm source
+XMa1p p1n p1 vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input stage
+XMa2n ph1 p1n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 100 fF of gates and wire
+XMa2p ph1 p1n vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drives about 100 fF of gates and wire
+XMa3n p1d p1n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out of 4 into the complement driver
+XMa3p p1d p1n vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of 4 into the complement driver
+XMa4n ph1b p1d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 150 fF of gates and wire
+XMa4p ph1b p1d vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drives about 150 fF of gates and wire
+Cw1 ph1 vss 40f $ estimate: phase line along both arrays
+Cw2 ph1b vss 40f $ estimate: phase line along both arrays
+
+* PHASE 2 AND COMPLEMENT
+XMb1n p2n p2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, light load on the 100 ohm source
+XMb1p p2n p2 vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input stage
+XMb2n ph2 p2n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 100 fF of gates and wire
+XMb2p ph2 p2n vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drives about 100 fF of gates and wire
+XMb3n p2d p2n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out of 4 into the complement driver
+XMb3p p2d p2n vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of 4 into the complement driver
+XMb4n ph2b p2d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 150 fF of gates and wire
+XMb4p ph2b p2d vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drives about 150 fF of gates and wire
+Cw3 ph2 vss 40f $ estimate: phase line along both arrays
+Cw4 ph2b vss 40f $ estimate: phase line along both arrays
+
+* TOP-PLATE GATES
+XMc1n p1en p1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage
+XMc1p p1en p1e vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input stage
+XMc2n top1 p1en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp falling edge sets the sampling instant
+XMc2p top1 p1en vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to the pull-down
+XMd1n p2en p2e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage
+XMd1p p2en p2e vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input stage
+XMd2n top2 p2en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp falling edge sets the sampling instant
+XMd2p top2 p2en vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to the pull-down
+Cw5 top1 vss 20f $ estimate: gate line to the top-plate switches
+Cw6 top2 vss 20f $ estimate: gate line to the top-plate switches
+
+* STROBES
+* Each strobe is taken from its own top-plate gate net, after the edge that opens the switch, so
+* kickback lands after the sample is taken. Three inversions set the lag.
+XMe1n s1a top1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light tap on the top-plate gate
+XMe1p s1a top1 vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ light tap on the top-plate gate
+XMe2n s1b s1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XMe2p s1b s1a vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+XMe3n stb1 s1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 15 comparator clocks and wire
+XMe3p stb1 s1b vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 15 comparator clocks and wire
+XMf1n s2a top2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light tap on the top-plate gate
+XMf1p s2a top2 vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ light tap on the top-plate gate
+XMf2n s2b s2a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XMf2p s2b s2a vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+XMf3n stb2 s2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 15 comparator clocks and wire
+XMf3p stb2 s2b vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 15 comparator clocks and wire
+XMg1n s3a top1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light tap on the top-plate gate
+XMg1p s3a top1 vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ light tap on the top-plate gate
+XMg2n s3b s3a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XMg2p s3b s3a vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+XMg3n stb3 s3b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 15 comparator clocks and wire
+XMg3p stb3 s3b vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 15 comparator clocks and wire
+Cw7 stb1 vss 30f $ estimate: strobe line along flash 1
+Cw8 stb2 vss 30f $ estimate: strobe line along flash 2
+Cw9 stb3 vss 30f $ estimate: strobe line along flash 3
+
+.ends clock_buf

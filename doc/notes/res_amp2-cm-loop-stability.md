@@ -1,0 +1,5 @@
+# A2 CM loop phase margin
+
+With A2's CM sense resistors scaled by 4 like its loads (848 kOhm per side in w = 0.35 um poly) and the error amplifier and 0.5 pF compensation of A1, the A2 loop had 2 deg of phase margin at tt, 27 C and was unstable at ss, -40 C. We estimate the long sense resistor as a distributed RC of about 13 ns, which puts a pole near the 12 MHz crossover.
+
+We halved the sense resistance to 424 kOhm per side (8% load on R_L2, taken up in A2's first-pair load), moved both loops to the slower long-channel error amplifier, gave A2's a quarter of the nbias current and raised its compensation to 1.2 pF. The cmloop bench now gives 67 deg at ss, -40 C and 74 deg or more at the other corners.
