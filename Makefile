@@ -2,13 +2,21 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CORNER := tt_27C_1v80
 
-.PHONY: all whole test pytest signoff pending clean
+.PHONY: all whole test pytest signoff pending prelatch-offset clean
 
 all: test
 
 # Whole converter at typical: prints corrected SNDR and peak error
 whole:
 	signoff sim signoff/bauvik.toml whole --corner $(MAIN_CORNER)
+
+# Prelatch offset with 30 mismatch samples at every corner, longer than CI holds.
+# Results are recorded in doc/comparators.md.
+PRELATCH_CORNERS := tt_27C_1v80 ss_n40C_1v70 ff_85C_1v90
+prelatch-offset:
+	@for corner in $(PRELATCH_CORNERS); do \
+	  signoff sim signoff/bauvik.toml prelatch --corner $$corner --samples 30 || exit 1; \
+	done
 
 test: pytest signoff pending
 

@@ -5,7 +5,7 @@ xbootp inp gatep trk trkb vddd vss bootstrap
 xbootn inn gaten trk trkb vddd vss bootstrap
 
 * FLASH
-xflash inp inn vrefp vrefn stb d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 vddd vss flash4
+xflash inp inn vrefp vrefn stb d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 nbias vddd vss flash4p
 
 * P SIDE UNITS: unit k to vrefp when comparator k fired
 xup1 inp bp1 vrefp vrefn db1 gatep trkb amp ampb vddd vss unit_switch wsn=0.42 wsp=0.42 wrn=0.42 wrp=0.84

@@ -23,7 +23,7 @@ xs1 inp inn a1p a1n s1d1 s1d2 s1d3 s1d4 s1d5 s1d6 s1d7 s1d8 s1d9 s1d10 s1d11 s1d
 vbreak1 cmi1 cms1 dc 0 ac 1
 xs2 a1p a1n a2p a2n s2d1 s2d2 s2d3 s2d4 s2d5 s2d6 s2d7 s2d8 s2d9 s2d10 s2d11 s2d12 s2d13 s2d14 s2d15 vrefp vrefn vcm vcmt track hold hold track top hold pbias nbias cms2 cmi2 vdda vddd 0 stage2
 vbreak2 cmi2 cms2 dc 0 ac 0
-xflash3 a2p a2n vrefp vrefn hold s3d1 s3d2 s3d3 s3d4 s3d5 s3d6 s3d7 s3d8 s3d9 s3d10 s3d11 s3d12 s3d13 s3d14 s3d15 s3db1 s3db2 s3db3 s3db4 s3db5 s3db6 s3db7 s3db8 s3db9 s3db10 s3db11 s3db12 s3db13 s3db14 s3db15 vddd 0 flash4
+xflash3 a2p a2n vrefp vrefn hold s3d1 s3d2 s3d3 s3d4 s3d5 s3d6 s3d7 s3d8 s3d9 s3d10 s3d11 s3d12 s3d13 s3d14 s3d15 s3db1 s3db2 s3db3 s3db4 s3db5 s3db6 s3db7 s3db8 s3db9 s3db10 s3db11 s3db12 s3db13 s3db14 s3db15 nbias vddd 0 flash4p
 
 .options klu
 

@@ -1,4 +1,4 @@
-Bauvik StrongARM comparator: offset at taps 1, 8 and 15, decision time and supply current
+Bauvik strongarm comparator bench
 
 .param vdd=1.8
 .param vcm=0.9
@@ -165,8 +165,8 @@ end
 * SUPPLY CURRENT
 * Clocked at 10 MS/s with the input swapping sides each cycle, so every evaluation
 * also flips the SR latch and charges the output loads. The clock buffer has its own
-* supply, and the clk pin is charged with the charge that flows into it around each
-* rising edge. Outside those windows the pin current only returns to the buffer.
+* supply. The comparator is charged with what flows into its clk pin around each rising
+* edge, because outside those windows the pin current only returns to the buffer.
 save i(vsupply) i(vclock)
 let before = $trip_8 + 0.02
 let after = $trip_8 - 0.02

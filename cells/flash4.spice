@@ -2,8 +2,8 @@
 
 * LADDER
 * Segments are about 100 ohm (1.6 kohm, 375 uA from the references). All 15 comparators
-* kick the ladder at once and the middle taps sit farthest from the stiff ends. At 200 ohm
-* the tap-12 threshold error at tt grew from about 14 to 39 mV.
+* kick the ladder at once and the middle taps sit farthest from the stiff ends. Doubling
+* the segment almost tripled the tap-12 threshold error at tt.
 XR1 tap1 vrefn vss sky130_fd_pr__res_high_po W=5.73 L=0.5 $ kickback: 100 ohm, two thirds of it in the heads
 XR2 tap2 tap1 vss sky130_fd_pr__res_high_po W=5.73 L=0.5 $ same as XR1
 XR3 tap3 tap2 vss sky130_fd_pr__res_high_po W=5.73 L=0.5 $ same as XR1

@@ -82,3 +82,31 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
      - serious
      - A1's load budgeted at 0.6 pF, flash 3 may use a smaller pair, model gains read at the strobe.
      - Row residue_settling (A1 with its real next stage); pending row model_agreement.
+   * - 13
+     - A1's output pair, biased as first planned, gives a fully steered output (tail current x
+       R_L2) of about 0.4 to 0.5 V at ss, -40 C, 1.7 V, below the 514 mV that a residue at the
+       edge of the redundancy needs at a gain of 8, so A1 clips inside the redundancy range.
+     - serious
+     - Output-pair tails of 28 units and a heavily degenerated second pair (gain 2.55 of the
+       overall 8), giving tail x R_L2 = 1.01 V at ss, -40 C and 1.38 V at tt; headroom budget
+       redone in doc/amplifier.md.
+     - Operating points in doc/amplifier.md; rows residue_gain and residue_settling use a
+       residue inside segment 12. No row measures compression yet: 1.26% at +-300 mV at ss, -40 C
+       against a 1% aim is an open point in doc/amplifier.md.
+   * - 14
+     - Errors in flash-3 LSB grow as the stage gains fall: at gains of 6.5 a 5.3 mV peak error
+       reads 3 LSB, and a stuck B3 makes the fit return zero error.
+     - serious
+     - The peak error is scaled by the known input amplitude over the fitted amplitude, so one
+       LSB is 1.2 V / 1024, and a record whose fitted amplitude is below one unit fails.
+     - pytest: the peak error of one input error read through two output scales must agree, a
+       stuck stage must fail in bauvik.sine, and the whole-bench post-processing must fail on a
+       record with B3 stuck.
+   * - 15
+     - An offset bench at mid-scale with all four gates at 0.9 V uses both input pairs; at the
+       outer taps one pair is nearly off at ss, -40 C and the offset sigma rises by about sqrt(2).
+     - serious
+     - The comparator and prelatch benches search the trip point at taps 1, 8 and 15 with the
+       matching input levels, and print each.
+     - Row comparator_offset (tap 15) and project rows comparator_offset_tap1 and
+       comparator_offset_tap8 at every corner with 30 mismatch samples; prelatch rows the same.

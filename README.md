@@ -4,11 +4,14 @@ Bauvik is a 10-bit, 10 MS/s pipelined ADC IP for the baseband of a low-power rec
 (sky130A, 1.8 V devices). It resolves 3+3+4 bits in two charge-domain stages and a final 4-bit
 flash. Each stage samples on the bottom plates of 16 MIM units per side, the units form the
 sub-DAC, and an open-loop residue amplifier of two degenerated PMOS pairs gives a gain near 8.
+Flash 1 uses 4-input StrongARM comparators; flashes 2 and 3, which sample the amplifier outputs,
+use a static preamplifier ahead of the latch so that the strobe does not kick the amplifiers.
 Gain and sub-DAC errors are removed digitally after a foreground calibration in Python.
 
 ```
 inp/inn --+--> S1 array (2 x 16 x 62.5 fF) --> A1 (x8) --+--> S2 array (2 x 16 x 15.6 fF) --> A2 (x8) --> flash 3 --> d3
           +--> flash 1 --> d1 --> S1 unit switches       +--> flash 2 --> d2 --> S2 unit switches
+               (StrongARM)                                    (preamplifier + latch, as flash 3)
 cgm_bias --> A1, A2 (A2 at a quarter of A1's current)        clock_buf <-- p1 p1e p2 p2e
 ```
 
@@ -22,7 +25,7 @@ RESULTS_TABLE
 ## Running
 
 The main job, the whole converter at typical, prints the corrected SNDR and the peak error
-(about 40 minutes on one core):
+(about 35 minutes on one core):
 
     make whole
 
@@ -51,12 +54,29 @@ yet.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf blocks, one subcircuit a file: cgm_bias, s1_core, s2_array, res_amp2, bootstrap, unit_switch, strongarm, flash4, clock_buf |
+| cells/ | leaf blocks, one subcircuit a file: cgm_bias, s1_core, s2_array, res_amp2, bootstrap, unit_switch, strongarm, flash4, prelatch, flash4p, clock_buf |
 | assembly/ | stage1, stage2 and bauvik_adc, connections only |
 | benches/ | ngspice decks and their shared parts |
 | bauvik/ | calibration, sine fit, SNDR and SFDR, record files, bench post-processing |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design notes, the design review table and notes on design failures |
+| doc/ | amplifier and comparator design notes, the design review table, notes on design failures (doc/notes) |
 
-CALIBRATION_SECTION
+## Calibration
+
+The package `bauvik` fits the correction y = LUT[B1] + w2 B2 + B3 (flash-3 LSB, LUT[0] = 0) to one
+coherent calibration record by linear least squares, together with the offset and the two
+quadrature terms of the sine, following the lookup-table model in "High Speed Data Converter
+Circuits in Si-Ge", sections 4.1.1 and 4.1.2. A record that is not coherent, is truncated, holds
+a non-integer code or lacks a stage-1 code fails with a message. `bauvik.sine` has the sine fit,
+SNDR, SFDR and the peak error in LSB of 1.2 V / 1024 (the fitted amplitude is scaled to the known
+input amplitude, and a record whose fitted amplitude is below one unit fails).
+
+    python3 -m bauvik.calibrate CAL_RECORD TEST_RECORD --cal-amplitude 0.5766 --test-amplitude 0.5348
+
+prints error_lsb, raw_sndr_db, corrected_sndr_db and cal_error_lsb of the test record. The whole
+bench's post script (`bauvik.whole`) reads the latched codes of the transient in their windows,
+writes the two records and runs the same fit. The fitted table and w2 are right relative to each
+other but their common scale against the B3 unit is off by 0.1 to 1.2% on synthetic records; a
+common scale is a gain and leaves the corrected linearity alone. The test that asks for the
+absolute scale is a strict expected failure and is on the pending list.

@@ -69,13 +69,15 @@ The figures are from operating points of A1 with cgm_bias, R_L2 taken from a sep
 
 Two 212 kOhm sense resistors (w 0.35 um) take the output CM into cms. The error amplifier compares cmi with vcm in a pair of long NMOS devices (W 3 um, L 6 um) over a PMOS mirror (W 2 um, L 4 um) and drives the gates of two PMOS current sources (W 40 um, L 2 um) into the outputs. A rise at cmi raises the control node and cuts the injected current. The dominant pole is at the control node, where a 1.0 pF MIM to vdda adds to the injectors' gates. The tail takes half the nbias current (2.8 uA), which keeps the crossover at 1 to 4 MHz, well below the output CM pole (about 25 MHz by hand). A2 uses 424 kOhm sense resistors, a quarter of the nbias current and 1.2 pF.
 
-The loop gain is T = -v(cms)/v(cmi) with the break at cms/cmi. Its DC value is 160 to 640, and the output CM stays within 1 mV of 0.9 V at every corner and at -40, 27 and 85 C.
+The loop gain is T = -v(cms)/v(cmi) with the break at cms/cmi. Its DC value is 160 to 640. In the block-level residue transients of the Results table the output CM stayed within 1 mV of 0.9 V at every corner and at -40, 27 and 85 C. In the converter's residue bench, with the real stage 2, flash 2 and clock buffer, the CM at stage 2's sampling instant is off by up to 10.56 mV (ff_85C_1v90, -40 C, signoff sim residue, schematic), above the project's 10 mV row; doc/notes/s1_core-cm-step.md has the waveform and the open cause.
+
+The phase margins below are from signoff sim cmloop (schematic, 2026-12-20): stage 1 and stage 2 assemblies with flash 2 and flash 3 (flash4p) as loads, held in their amplify states.
 
 | Corner | A1 phase margin | A2 phase margin | Crossover A1 / A2 |
 |---|---|---|---|
-| tt_27C_1v80 | 76.1 deg | 73.7 deg | 2.4 / 1.9 MHz |
-| ss_n40C_1v70 | 68.9 deg | 67.2 deg | 3.1 / 2.1 MHz |
-| ff_85C_1v90 | 84.8 deg | 83.8 deg | 1.1 / 0.9 MHz |
+| tt_27C_1v80 | 76.6 deg | 73.0 deg | 2.5 / 1.9 MHz |
+| ss_n40C_1v70 | 72.0 deg | 66.3 deg | 3.0 / 2.1 MHz |
+| ff_85C_1v90 | 85.1 deg | 83.6 deg | 1.1 / 0.9 MHz |
 
 ## Current at tt
 
@@ -89,7 +91,7 @@ These are averages over 5 us of a transient of cgm_bias, s1_core, s2_array and r
 
 ## Results
 
-All figures are from the schematic with estimated wire capacitance. The residue runs drive the 32 bottom plates through 1 kOhm each from ideal steps (0.2 ns edges), open the top-plate switch 2.5 ns before the DAC step, load A1 with s2_array and 0.3 pF per side, and read the output 40 ns after the step. The stage-2 runs do the same on s2_array and res_amp2 with 0.15 pF per side and read at 47 ns.
+All figures are from the schematic with estimated wire capacitance. The block-level runs in this table were development decks run on 2026-12-19 that are not kept in the repository; the committed benches residue, cmloop, noise and startup cover the rows of the specification. The residue runs drive the 32 bottom plates through 1 kOhm each from ideal steps (0.2 ns edges), open the top-plate switch 2.5 ns before the DAC step, load A1 with s2_array and 0.3 pF per side, and read the output 40 ns after the step. The stage-2 runs do the same on s2_array and res_amp2 with 0.15 pF per side and read at 47 ns.
 
 | Figure | Value | Conditions | Run |
 |---|---|---|---|
@@ -105,7 +107,7 @@ All figures are from the schematic with estimated wire capacitance. The residue 
 | A2 settling at 47 ns | 0.30% worst (ss, 85 C) | same | stage-2 transient |
 | A2 compression at +-300 / +-600 mV | 1.49 / 6.3% (ss, -40 C), 0.85 / 3.8% (tt) | | stage-2 transient |
 | A2 offset at the stage-2 input | 3.14 mV sigma, 9.4 mV at 3 sigma | tt, 30 seeds, alpha 0.86 | DC sweep of A2 |
-| CM loop phase margin | 67.2 deg worst | see the table above | cmloop bench |
+| CM loop phase margin | 66.3 deg worst (A2, ss) | see the table above | signoff sim cmloop |
 | bias start-up | 0 us after both ramps | 3 corners at -40 and 85 C | startup bench |
 
 The noise figure comes from .noise, so it is an estimate for a clocked circuit. The part below 100 kHz (flicker) is about 15 uV at the stage input and is included.
