@@ -27,7 +27,8 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
        the 4-input comparators' taps of flash 2 by far more than the redundancy.
      - serious
      - A common-mode loop on A1 and A2 holds each output at vcm.
-     - Row cm_loop_stability; project row residue_cm_error at -40, 27 and 85 C.
+     - Row cm_loop_stability; project row residue_cm_error at -40, 27 and 85 C (pending: 10.56 mV
+       at ff, -40 C against 10 mV).
    * - 3
      - A plain transmission gate at 1.7 V, ss, -40 C is nearly off at mid-scale (425 kOhm per um),
        so the sampling time constant and its linearity fail.

@@ -20,7 +20,34 @@ res_high_po, one block a file, simulated with ngspice and the kit's models.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/bauvik.toml` on a clean clone of the commit
+that added the preamplified flashes (2026-12-20, `.ci/run`), on the schematic with estimated wire
+capacitance: no layout is drawn yet. The real-number model, the converter bench with the
+extracted core and the datapath are not built; their rows are on the pending list.
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| converter_typical: peak error after calibration | at most 3 LSB | 0.80 LSB | tt | bench whole | met, schematic |
+| supply_current | at most 1 mA | 0.480 mA | tt | bench whole | met, schematic |
+| residue_gain | 6.5 to 8.5 | 7.43 to 7.93 | ff, -40 C / ss, 85 C | bench residue | met, schematic |
+| residue_settling | at most 1% | 0.76% | ss, -40 C | bench residue | met, schematic |
+| input_noise (estimate) | at most 250 uV | 183.8 uV | ff, 85 C | bench noise | met, schematic |
+| cm_loop_stability | at least 60 deg | 66.3 deg | ss | bench cmloop | met, schematic |
+| comparator_offset (StrongARM, tap 15) | at most 10 mV sigma | 7.57 mV | ss, 30 samples | bench comparator | met, schematic |
+| bias_startup | at most 10 us | 0 us | every corner, -40 and 85 C | bench startup | met, schematic |
+| residue_cm_error (project) | at most 10 mV | 10.56 mV (10.23 at tt, -40 C) | ff, -40 C | bench residue | missed, pending |
+| comparator_offset_tap1 / _tap8 (project) | at most 10 mV sigma | 9.31 / 4.60 mV | ss / ff, 30 samples | bench comparator | met, schematic |
+| comparator_decision (project) | at most 1.5 ns | 1.42 ns | ss | bench comparator | met, schematic |
+| prelatch_offset_tap15 / _tap1 / _tap8 (project) | at most 10 mV sigma | 6.57 / 7.15 / 5.80 mV | ff, 30 samples | bench prelatch | met, schematic |
+| prelatch_decision (project) | at most 1.5 ns | 0.58 ns | ss | bench prelatch | met, schematic |
+| sampler_delay (project) | at most 0.3 ns | 0.24 ns | ss, 85 C | bench sampler | met, schematic |
+| strobe_lag_min / _max (project) | 0.1 to 0.3 ns | 0.159 / 0.238 ns | ff / ss | bench clock | met, schematic |
+
+The same whole-converter run gave a corrected SNDR of 59.7 dB and a raw SNDR of 55.1 dB on the
+64-sample test record (-1 dBFS, 31 cycles), with the calibration fitted on the first record.
+That `.ci/run` took 38 min 49 s on 8 cores: 1960 s for the rows, which the whole bench (about
+33 minutes on one core) sets, and 340 s for the planted fault, whose start-up bench now carries
+the 30 preamplifier tails of flashes 2 and 3. That is above the 30 minutes that CI aims at.
 
 ## Running
 

@@ -14,6 +14,17 @@ at 1 to 4 MHz, so it cannot follow a disturbance that repeats every 100 ns, and 
 the sampling instant is set by the step at the start of the phase, not by the loop gain (its DC
 error is under 1 mV).
 
-Not fixed yet. The cause of the step (top-plate charge injection moving A1's input CM, or the
-stage-2 array and flash loads switching) has not been separated. The row stays on the pending
-list with 10.56 mV.
+A second copy of the deck that also writes the top-plate, first-pair output, second-pair source and
+loop control nodes shows the cause. At the start of each amplify phase, while the top-plate switch
+opens and the unit switches move the bottom plates from the input to the references, the top
+plates' common mode falls from 0.200 V to 0.02 V for about 2 ns before settling at 0.172 V (the
+switch's charge). The first pair follows, and A1's output CM dips by about 100 mV for 1 to 2 ns
+and recovers within about 8 ns. The loop's integrator takes this dip every cycle, and since it
+drives the mean of the CM error over the cycle to zero, the rest of the cycle sits high: +4 to
++5 mV in the track phase and +8 to +11 mV late in the amplify phase, when stage 2 samples. The
+control node moves by only 3 mV over a cycle, so the loop is doing what it was built to do.
+
+Not fixed yet. The ways out are a CM sense that does not see the switch-over (a sampled sense,
+or a sense gated off for the first few nanoseconds of the amplify phase), or a smaller top-plate
+dip at the switch-over. The signoff run of the same state gives 7.69 to 10.56 mV over the nine corner and temperature
+points, above 10 mV at ff and tt at -40 C; the row stays on the pending list.
