@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CORNER := tt_27C_1v80
 
-.PHONY: all whole test pytest signoff pending prelatch-offset clean
+.PHONY: all whole plots test pytest signoff pending prelatch-offset clean
 
 all: test
 
@@ -17,6 +17,12 @@ prelatch-offset:
 	@for corner in $(PRELATCH_CORNERS); do \
 	  signoff sim signoff/bauvik.toml prelatch --corner $$corner --samples 30 || exit 1; \
 	done
+
+# Datasheet plots from the records that make whole leaves (needs matplotlib).
+# Writes doc/plots/whole_spectrum.png and doc/plots/whole_error.png.
+WHOLE_RUN := build/signoff/bauvik.sim.whole/spec/whole/$(MAIN_CORNER)
+plots:
+	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --test-amplitude 0.5348 --label "(signoff sim whole, tt, schematic)"
 
 test: pytest signoff pending
 

@@ -24,5 +24,5 @@ moving at the strobe and would be delayed by a preamplifier.
 With flash4p in flashes 2 and 3, the whole bench at tt (signoff sim whole, schematic,
 2026-12-20) gave 0.80 LSB of peak error, 59.7 dB corrected and 55.1 dB raw SNDR, against 4.7 LSB
 and 41.4 dB before. The same change lowered the A1 output CM error at ff, -40 C from 15.56 to
-10.56 mV (doc/notes/s1_core-cm-step.md), and the worst stage-1 settling rose from 0.34% to 0.76%
-(ss, -40 C), within the 1% row.
+10.56 mV (doc/notes/s1_core-cm-step.md). The worst stage-1 settling in the signoff run with
+flash4p is 0.76% (ss, -40 C), within the 1% row.
