@@ -91,9 +91,9 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
      - Output-pair tails of 28 units and a heavily degenerated second pair (gain 2.55 of the
        overall 8), giving tail x R_L2 = 1.01 V at ss, -40 C and 1.38 V at tt; headroom budget
        redone in doc/amplifier.md.
-     - Operating points in doc/amplifier.md; rows residue_gain and residue_settling use a
-       residue inside segment 12. No row measures compression yet: 1.26% at +-300 mV at ss, -40 C
-       against a 1% aim is an open point in doc/amplifier.md.
+     - Project row a1_swing (bench swing: fully steered output at least 0.8 V at every corner,
+       -40, 27 and 85 C; 0.898 V worst, ss, -40 C). No row measures compression yet: 1.26% at
+       +-300 mV at ss, -40 C against a 1% aim is an open point in doc/amplifier.md.
    * - 14
      - Errors in flash-3 LSB grow as the stage gains fall: at gains of 6.5 a 5.3 mV peak error
        reads 3 LSB, and a stuck B3 makes the fit return zero error.

@@ -40,6 +40,7 @@ extracted core and the datapath are not built; their rows are on the pending lis
 | comparator_decision (project) | at most 1.5 ns | 1.42 ns | ss | bench comparator | met, schematic |
 | prelatch_offset_tap15 / _tap1 / _tap8 (project) | at most 10 mV sigma | 6.57 / 7.15 / 5.80 mV | ff, 30 samples | bench prelatch | met, schematic |
 | prelatch_decision (project) | at most 1.5 ns | 0.58 ns | ss | bench prelatch | met, schematic |
+| a1_swing (project) | at least 0.8 V | 0.898 V | ss, -40 C | bench swing | met, schematic |
 | sampler_delay (project) | at most 0.3 ns | 0.24 ns | ss, 85 C | bench sampler | met, schematic |
 | strobe_lag_min / _max (project) | 0.1 to 0.3 ns | 0.159 / 0.238 ns | ff / ss | bench clock | met, schematic |
 

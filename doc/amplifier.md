@@ -65,6 +65,8 @@ At +600 mV differential output the conducting second-pair device keeps 0.178 V (
 
 The figures are from operating points of A1 with cgm_bias, R_L2 taken from a separate 6-unit string at the same corner. At ff, 85 C the CM injection still carries 14 uA, so the loop keeps control.
 
+The bench swing (benches/swing.sp, project row a1_swing, at least 0.8 V) overdrives both pairs from the bottom plates with the CM loop closed and reads the settled differential output in both polarities. signoff sim swing on 2026-12-20 (schematic) gave 0.898 V at ss, -40 C (1.016 and 1.088 V at 27 and 85 C), 0.952 V at tt, -40 C and 0.996 V at ff, -40 C, each corner's lowest at -40 C. That is below the tail current x R_L2 of the table, since the degeneration resistors keep part of the current on the far side, and above the 514 mV that a residue at the edge of the redundancy needs at a gain of 8.
+
 ## Output CM loop
 
 Two 212 kOhm sense resistors (w 0.35 um) take the output CM into cms. The error amplifier compares cmi with vcm in a pair of long NMOS devices (W 3 um, L 6 um) over a PMOS mirror (W 2 um, L 4 um) and drives the gates of two PMOS current sources (W 40 um, L 2 um) into the outputs. A rise at cmi raises the control node and cuts the injected current. The dominant pole is at the control node, where a 1.0 pF MIM to vdda adds to the injectors' gates. The tail takes half the nbias current (2.8 uA), which keeps the crossover at 1 to 4 MHz, well below the output CM pole (about 25 MHz by hand). A2 uses 424 kOhm sense resistors, a quarter of the nbias current and 1.2 pF.
