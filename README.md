@@ -20,8 +20,8 @@ res_high_po, one block a file, simulated with ngspice and the kit's models.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/bauvik.toml` on a clean clone of the commit
-that added the preamplified flashes (2026-12-20, `.ci/run`), on the schematic with estimated wire
+Every figure below is from one `signoff run signoff/bauvik.toml` in `.ci/run` on a clean clone
+of commit 4a75c4d (2026-12-20), on the schematic with estimated wire
 capacitance: no layout is drawn yet. The real-number model, the converter bench with the
 extracted core and the datapath are not built; their rows are on the pending list.
 
@@ -46,9 +46,10 @@ extracted core and the datapath are not built; their rows are on the pending lis
 
 The same whole-converter run gave a corrected SNDR of 59.7 dB and a raw SNDR of 55.1 dB on the
 64-sample test record (-1 dBFS, 31 cycles), with the calibration fitted on the first record.
-That `.ci/run` took 38 min 49 s on 8 cores: 1960 s for the rows, which the whole bench (about
-33 minutes on one core) sets, and 340 s for the planted fault, whose start-up bench now carries
-the 30 preamplifier tails of flashes 2 and 3. That is above the 30 minutes that CI aims at.
+That `.ci/run` took 30 min 46 s on 8 cores, 1834 s of it in `make test`: 1560 s for the rows,
+which the whole bench (26 to 33 minutes on one core) sets, and 266 s for the planted fault,
+whose start-up bench carries the 30 preamplifier tails of flashes 2 and 3. That is just above
+the 30 minutes that CI aims at.
 
 ![Spectrum of the test record](doc/plots/whole_spectrum.png)
 ![Sine fit residual of the corrected test record](doc/plots/whole_error.png)
