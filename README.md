@@ -63,7 +63,7 @@ circuit, simulated without mismatch, is symmetric, so the errors fall in odd bin
 ## Running
 
 The main job, the whole converter at typical, prints the corrected SNDR and the peak error
-(about 35 minutes on one core):
+(about half an hour on one core):
 
     make whole
 
