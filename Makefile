@@ -22,7 +22,7 @@ prelatch-offset:
 # Writes doc/plots/whole_spectrum.png and doc/plots/whole_error.png.
 WHOLE_RUN := build/signoff/bauvik.sim.whole/spec/whole/$(MAIN_CORNER)
 plots:
-	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --test-amplitude 0.5348 --label "(signoff sim whole, tt, schematic)"
+	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --label "(signoff sim whole, tt, schematic)"
 
 test: pytest signoff pending
 

@@ -1,6 +1,6 @@
 """Datasheet plots from the records of one whole-bench run.
 
-    python3 -m bauvik.plots RUN_FOLDER OUT_FOLDER --test-amplitude 0.5348
+    python3 -m bauvik.plots RUN_FOLDER OUT_FOLDER
 
 RUN_FOLDER holds calibration.rec and test.rec as the whole bench's post script
 writes them. Writes whole_spectrum.png (test record, raw and corrected) and
@@ -17,6 +17,7 @@ import numpy as np
 from bauvik.calibration import correct, fit, ideal_coefficients
 from bauvik.records import read_record
 from bauvik.sine import FULL_SCALE, RESOLUTION, bin_amplitudes, fit_sine, sndr_db
+from bauvik.whole import TEST
 
 
 def spectrum_dbc(values):
@@ -30,7 +31,8 @@ def main(arguments=None):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("run", type=Path)
     parser.add_argument("out", type=Path)
-    parser.add_argument("--test-amplitude", type=float, required=True, metavar="VOLTS")
+    parser.add_argument("--test-amplitude", type=float, default=TEST["amplitude"], metavar="VOLTS",
+                        help="test input amplitude, V peak differential (default: the whole bench's)")
     parser.add_argument("--label", default="", help="run named in the plot titles")
     options = parser.parse_args(arguments)
 

@@ -1,4 +1,4 @@
-Bauvik strongarm comparator bench
+Bauvik StrongARM comparator: offset at taps 1, 8 and 15, decision time and supply current
 
 .param vdd=1.8
 .param vcm=0.9
@@ -17,23 +17,8 @@ crefp vrefp 0 100n
 crefn vrefn 0 100n
 
 * LADDER
-* Same segment as flash4, so the comparator sees the real tap impedance.
-XR1 tap1 vrefn vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR2 tap2 tap1 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR3 tap3 tap2 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR4 tap4 tap3 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR5 tap5 tap4 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR6 tap6 tap5 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR7 tap7 tap6 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR8 tap8 tap7 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR9 tap9 tap8 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR10 tap10 tap9 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR11 tap11 tap10 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR12 tap12 tap11 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR13 tap13 tap12 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR14 tap14 tap13 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR15 tap15 tap14 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR16 vrefp tap15 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+* The ladder of flash4, so the comparator sees the real tap impedance.
+xladder vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp vss ladder16
 vground vss 0 0
 
 * TAP SELECTION

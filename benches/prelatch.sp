@@ -15,11 +15,9 @@ crefn vrefn 0 100n
 vground vss 0 0
 
 * BIAS
-* The 5.6 uA reference is mirrored from the supply into a copy of the bias cell diode.
-iref pref 0 5.6u
-XP1 pref pref vddbias vddbias sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 nbias pref vddbias vddbias sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The converter's constant-gm cell on its own supply, so the preamplifier tails follow it over
+* the corners as they do in the converter.
+xbias pbias nbias vddbias vss cgm_bias
 
 * INPUT
 * A2's output resistance and load on each side, the weaker of the two flash sources

@@ -38,7 +38,6 @@ run
 let out = v(outp) - v(outn)
 meas tran swing_up find out at=150n
 meas tran swing_down find out at=290n
-meas tran cm_up find v(outp) at=150n
 let swing_v = abs(swing_up)
 if abs(swing_down) lt swing_v
   let swing_v = abs(swing_down)

@@ -110,4 +110,5 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
      - The comparator and prelatch benches search the trip point at taps 1, 8 and 15 with the
        matching input levels, and print each.
      - Row comparator_offset (tap 15) and project rows comparator_offset_tap1 and
-       comparator_offset_tap8 at every corner with 30 mismatch samples; prelatch rows the same.
+       comparator_offset_tap8 at every corner with 30 mismatch samples; prelatch rows at the
+       three taps with 30 samples at ff in CI and at every corner in make prelatch-offset.

@@ -38,7 +38,7 @@ extracted core and the datapath are not built; their rows are on the pending lis
 | residue_cm_error (project) | at most 10 mV | 10.56 mV (10.23 at tt, -40 C) | ff, -40 C | bench residue | missed, pending |
 | comparator_offset_tap1 / _tap8 (project) | at most 10 mV sigma | 9.31 / 4.60 mV | ss / ff, 30 samples | bench comparator | met, schematic |
 | comparator_decision (project) | at most 1.5 ns | 1.42 ns | ss | bench comparator | met, schematic |
-| prelatch_offset_tap15 / _tap1 / _tap8 (project) | at most 10 mV sigma | 6.57 / 7.15 / 5.80 mV | ff, 30 samples | bench prelatch | met, schematic |
+| prelatch_offset_tap15 / _tap1 / _tap8 (project) | at most 10 mV sigma | 7.93 / 8.11 / 6.71 mV | ss, 30 samples | bench prelatch | met, schematic |
 | prelatch_decision (project) | at most 1.5 ns | 0.58 ns | ss | bench prelatch | met, schematic |
 | a1_swing (project) | at least 0.8 V | 0.898 V | ss, -40 C | bench swing | met, schematic |
 | sampler_delay (project) | at most 0.3 ns | 0.24 ns | ss, 85 C | bench sampler | met, schematic |
@@ -92,7 +92,7 @@ yet.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf blocks, one subcircuit a file: cgm_bias, s1_core, s2_array, res_amp2, bootstrap, unit_switch, strongarm, flash4, prelatch, flash4p, clock_buf |
+| cells/ | leaf blocks, one subcircuit a file: cgm_bias, s1_core, s2_array, res_amp2, bootstrap, unit_switch, strongarm, ladder16, flash4, prelatch, flash4p, clock_buf |
 | assembly/ | stage1, stage2 and bauvik_adc, connections only |
 | benches/ | ngspice decks and their shared parts |
 | bauvik/ | calibration, sine fit, SNDR and SFDR, record files, bench post-processing |

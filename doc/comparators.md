@@ -15,27 +15,32 @@ only the preamplifier outputs. The latch is the StrongARM's cross-coupled core w
 on the preamplifier outputs, and an SR latch holds the decision.
 
 The bench (benches/prelatch.sp) drives the whole flash4p through 36 kOhm and 150 fF per side,
-A2's output, with the references through 10 ohm. It searches the trip points of comparators 1,
+A2's output, with the references through 10 ohm and nbias from the converter's cgm_bias cell. It searches the trip points of comparators 1,
 8 and 15 in 11 bisection steps over +-30 mV around each tap, one strobe per trial, and takes the
 offset against the static tap difference. Decision time is at 1 mV beyond the trip point of
 comparator 8, slower polarity, with the SR latch preset the other way.
 
 30 mismatch samples at each corner (`make prelatch-offset`, signoff sim, schematic, run on
-2026-12-20):
+2026-12-20 with nbias from cgm_bias):
 
 | Corner | sigma tap 15 (mV) | sigma tap 1 (mV) | sigma tap 8 (mV) | decision (ns) | current per comparator (uA) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 6.29 | 6.87 | 5.44 | 0.37 to 0.39 | 1.78 to 2.18 |
-| ss_n40C_1v70 | 6.15 | 6.68 | 5.23 | 0.57 to 0.61 | 1.63 to 2.05 |
-| ff_85C_1v90 | 6.57 | 7.15 | 5.80 | 0.31 to 0.33 | 2.08 to 2.45 |
+| tt_27C_1v80 | 7.83 | 8.00 | 6.41 | 0.37 to 0.39 | 1.79 to 2.18 |
+| ss_n40C_1v70 | 7.93 | 8.11 | 6.71 | 0.56 to 0.58 | 1.11 to 1.43 |
+| ff_85C_1v90 | 7.81 | 8.04 | 6.31 | 0.32 to 0.34 | 2.77 to 3.24 |
 
-The limit is 10 mV sigma. CI runs the 30 samples at ff, 85 C, the largest of the three, and the
-decision time at every corner without mismatch.
+The limit is 10 mV sigma. CI runs the 30 samples at ss, -40 C, the largest of the three at every
+tap, and the decision time at every corner without mismatch. An earlier version of the bench fed
+nbias from an ideal 5.6 uA reference, which held the tail near 2 uA at every corner and gave
+6.15 to 7.15 mV; doc/notes/prelatch-bench-bias.md has the comparison.
 
 ## strongarm
 
-The StrongARM (cells strongarm and flash4) is measured the same way by benches/comparator.sp, on
-the whole flash4 behind 50 ohm, with 30 mismatch samples at every corner in CI. From signoff sim
+The StrongARM (cells strongarm and flash4) is measured by benches/comparator.sp on a single
+comparator, its inputs behind 50 ohm and its references taken from taps 1, 8 or 15 of the flash
+ladder (cell ladder16), with 30 mismatch samples at every corner in CI. Unlike the prelatch bench,
+it does not carry the kickback of the other 14 comparators; that was measured separately with a
+ramp through flash4 (doc/notes/comparator-kickback.md). From signoff sim
 runs of the same cell (schematic): at ss, -40 C, 1.7 V, sigma 7.57, 9.31 and 4.46 mV at taps 15,
 1 and 8 with a decision time of 1.42 ns; at tt, 6.35, 7.30 and 4.51 mV and 1.04 ns. The
 specification's comparator_offset row is taken on this bench at tap 15, with project rows at
