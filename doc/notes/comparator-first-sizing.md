@@ -5,3 +5,5 @@ The first sizing (input devices W 3 um, L 1 um, latch NMOS W 1 um, L 0.3 um) gav
 A second cut with larger latch NMOS (W 2 um, L 0.5 um) met the offset estimate but decided in 1.67 ns at ss, -40 C, 1.7 V. The xp and xn common mode fell to about 0.8 V before the latch regenerated, where the pfet_01v8 has 0.9 V of VSG and the nfet_01v8 0.8 V of VGS, and both cross-coupled pairs are weak when cold.
 
 The latch NMOS is now W 4 um, L 0.25 um (4.5 mV sigma), the PMOS pair W 3 um, L 0.15 um so that it pulls the common mode back early, and the output inverters and NOR latch were widened.
+
+Figures in this note are from ngspice runs of the schematic on 2026-12-19: signoff sim of the project's benches where a bench is named, otherwise development decks that are not kept in the repository.

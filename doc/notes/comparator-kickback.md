@@ -7,3 +7,5 @@ When the tails fall, each input device draws its channel charge from its gate. T
 We delay the release of the precharge devices by about 0.4 ns after the tail turns on, so the channel charge is drawn while the latch is still held and the taps recover before integration starts. The ladder segment was cut to about 100 ohm (375 uA from the references per flash), and the input devices were kept narrow (W 4 um, L 1 um), because their drain overlap couples the falling drains into the taps. Doubling the segment almost tripled the tap-12 error.
 
 This does not close the problem. A 300-cycle ramp through flash4 at tt, 10 MS/s, with 50 ohm sources and 10 ohm references still shows every threshold pulled toward mid-scale, by 7 mV at the end taps and by 21 mV (within 2 mV) at comparators 3 and 13, of which about 5 mV is the static drop of the references into the ladder. No code had a bubble. That is inside the 37 mV of redundancy but well above the 3 mV that the architecture note (section Budgets) gives to ladder error and kickback together.
+
+Figures in this note are from ngspice runs of the schematic on 2026-12-19: signoff sim of the project's benches where a bench is named, otherwise development decks that are not kept in the repository.
