@@ -21,7 +21,7 @@ res_high_po, one block a file, simulated with ngspice and the kit's models.
 ## Results
 
 Every figure below is from one `signoff run signoff/bauvik.toml` in `.ci/run` on a clean clone
-of commit 4a75c4d (2026-12-20), on the schematic with estimated wire
+of commit 47f1497 (2026-12-20), on the schematic with estimated wire
 capacitance: no layout is drawn yet. The real-number model, the converter bench with the
 extracted core and the datapath are not built; their rows are on the pending list.
 
@@ -39,17 +39,16 @@ extracted core and the datapath are not built; their rows are on the pending lis
 | comparator_offset_tap1 / _tap8 (project) | at most 10 mV sigma | 9.31 / 4.60 mV | ss / ff, 30 samples | bench comparator | met, schematic |
 | comparator_decision (project) | at most 1.5 ns | 1.42 ns | ss | bench comparator | met, schematic |
 | prelatch_offset_tap15 / _tap1 / _tap8 (project) | at most 10 mV sigma | 7.93 / 8.11 / 6.71 mV | ss, 30 samples | bench prelatch | met, schematic |
-| prelatch_decision (project) | at most 1.5 ns | 0.58 ns | ss | bench prelatch | met, schematic |
+| prelatch_decision (project) | at most 1.5 ns | 0.56 ns | ss | bench prelatch | met, schematic |
 | a1_swing (project) | at least 0.8 V | 0.898 V | ss, -40 C | bench swing | met, schematic |
 | sampler_delay (project) | at most 0.3 ns | 0.24 ns | ss, 85 C | bench sampler | met, schematic |
 | strobe_lag_min / _max (project) | 0.1 to 0.3 ns | 0.159 / 0.238 ns | ff / ss | bench clock | met, schematic |
 
 The same whole-converter run gave a corrected SNDR of 59.7 dB and a raw SNDR of 55.1 dB on the
 64-sample test record (-1 dBFS, 31 cycles), with the calibration fitted on the first record.
-That `.ci/run` took 30 min 46 s on 8 cores, 1834 s of it in `make test`: 1560 s for the rows,
-which the whole bench (26 to 33 minutes on one core) sets, and 266 s for the planted fault,
-whose start-up bench carries the 30 preamplifier tails of flashes 2 and 3. That is just above
-the 30 minutes that CI aims at.
+That `.ci/run` took 27 min 51 s on 8 cores, 1662 s of it in `make test`: 1416 s for the rows,
+which the whole bench (about 25 to 33 minutes on one core) sets, and 241 s for the planted fault.
+Earlier runs of the same benches took up to 31 minutes, about the 30 that CI aims at.
 
 ![Spectrum of the test record](doc/plots/whole_spectrum.png)
 ![Sine fit residual of the corrected test record](doc/plots/whole_error.png)
