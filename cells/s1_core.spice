@@ -141,10 +141,4 @@ XMCP outp control vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=11.6 as=11.
 XMCN outn control vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 $ matches MCP
 XCC vdda control sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF: phase margin above 60 deg
 
-* WIRING
-CWTP tp vss 15f $ wire estimate, top plate to the first pair
-CWTN tn vss 15f $ wire estimate, top plate to the first pair
-CWOP outp vss 20f $ wire estimate, output inside the core
-CWON outn vss 20f $ wire estimate, output inside the core
-
 .ends s1_core
