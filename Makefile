@@ -1,35 +1,38 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CORNER := tt_27C_1v80
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all whole plots test pytest signoff pending prelatch-offset clean
+# Benches call python3 -m bauvik..., so the environment's python3 comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all whole plots test pytest signoff pending layout prelatch-offset crossed \
+	whole-corners whole-mismatch clean
 
 all: test
 
+# PYTHON ENVIRONMENT
+# NumPy comes from the system; pytest and the package go into build/venv.
+$(VENV)/ready: pyproject.toml
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q -e . pytest
+	touch $@
+
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/s1_core.py
+
 # Whole converter at typical: prints corrected SNDR and peak error
-whole:
+whole: $(VENV)/ready layout
 	signoff sim signoff/bauvik.toml whole --corner $(MAIN_CORNER)
 
-# Prelatch offset with 30 mismatch samples at every corner, longer than CI holds.
-# Results are recorded in doc/comparators.md.
-PRELATCH_CORNERS := tt_27C_1v80 ss_n40C_1v70 ff_85C_1v90
-prelatch-offset:
-	@for corner in $(PRELATCH_CORNERS); do \
-	  signoff sim signoff/bauvik.toml prelatch --corner $$corner --samples 30 || exit 1; \
-	done
+test: $(VENV)/ready layout pytest signoff pending
 
-# Datasheet plots from the records that make whole leaves (needs matplotlib).
-# Writes doc/plots/whole_spectrum.png and doc/plots/whole_error.png.
-WHOLE_RUN := build/signoff/bauvik.sim.whole/spec/whole/$(MAIN_CORNER)
-plots:
-	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --label "(signoff sim whole, tt, schematic)"
-
-test: pytest signoff pending
-
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -38,6 +41,56 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Datasheet plots from the records that make whole leaves (needs matplotlib).
+# Writes doc/plots/whole_spectrum.png and doc/plots/whole_error.png.
+WHOLE_RUN := build/signoff/bauvik.sim.whole/spec/whole/$(MAIN_CORNER)
+plots: $(VENV)/ready
+	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --label "(signoff sim whole, tt, schematic)"
+
+# LONGER SWEEPS
+# Each is longer than CI holds. Their results, failures too, are recorded in doc/corners.md.
+
+# Shortest bench of each block at the crossed corners of sweeps/crossed.toml, no mismatch
+CROSSED_CORNERS := ss_85C_1v70 ff_n40C_1v90 ff_85C_1v70 sf_n40C_1v70 fs_n40C_1v70 \
+	ss_n40C_1v70_rclow ff_85C_1v90_rchigh
+CROSSED_BENCHES := startup residue swing cmloop sampler clock strongarm comparator flash offset
+crossed: $(CROSSED_BENCHES:%=crossed-%)
+	@cat build/crossed/*.csv | grep -v '^row,' > build/crossed/values.csv
+	@echo "== crossed corners: build/crossed/values.csv"
+
+# One bench at every crossed corner in turn, so that make -j runs benches side by side
+crossed-%: $(VENV)/ready layout
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED_CORNERS); do \
+	  log=build/crossed/$*.$$corner.log; \
+	  rm -f build/signoff/crossed.sim.$*/spec/values.csv; \
+	  if signoff sim sweeps/crossed.toml $* --corner $$corner > $$log 2>&1 \
+	      && cp build/signoff/crossed.sim.$*/spec/values.csv build/crossed/$*.$$corner.csv; then \
+	    echo "== $* $$corner: done"; \
+	  else \
+	    echo "$*,$$corner,failed: see $$log,," > build/crossed/$*.$$corner.csv; \
+	    echo "== $* $$corner: FAILED, see $$log"; \
+	  fi; \
+	done
+
+# Whole converter at the slow and fast corners, each calibrated on its own first record
+whole-corners: $(VENV)/ready layout
+	@for corner in ss_n40C_1v70 ff_85C_1v90; do \
+	  signoff sim signoff/bauvik.toml whole --corner $$corner || exit 1; \
+	done
+
+# Whole converter with fixed-seed mismatch: two samples at typical, one at slow
+whole-mismatch: $(VENV)/ready layout
+	signoff sim signoff/bauvik.toml whole --corner $(MAIN_CORNER) --samples 2
+	signoff sim signoff/bauvik.toml whole --corner ss_n40C_1v70 --samples 1
+
+# Prelatch offset with 30 mismatch samples at every corner
+PRELATCH_CORNERS := tt_27C_1v80 ss_n40C_1v70 ff_85C_1v90
+prelatch-offset:
+	@for corner in $(PRELATCH_CORNERS); do \
+	  signoff sim signoff/bauvik.toml prelatch --corner $$corner --samples 30 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -14,6 +14,8 @@ SAMPLE_INSTANT = 48e-9  # p1e falls, cycle n samples at SAMPLE_INSTANT + n * PER
 FLASHES = ("d1", "d2", "d3")
 BITS = 15
 
+STAGE2_INSTANT = 50e-9  # after the sampling instant, p2e falls and stage 2 samples A1
+
 # (early check, capture, late check) after the sampling instant, inside each flash's valid window
 WINDOWS = {
     "d1": (4e-9, 50e-9, 98e-9),
@@ -100,3 +102,17 @@ def capture(table, vdd, first, count):
                     if other != value:
                         unsteady += 1
     return counts, unsteady
+
+
+def residue_peak(table, first, count, column="a1d"):
+    """Largest magnitude of A1's differential output where stage 2 samples it, over samples
+    first .. first + count - 1, with its sign."""
+    if count < 1 or first < 0:
+        raise CaptureError("a record needs at least one sample and a non-negative first index")
+    time = table.get("time")
+    wave = table.get(column)
+    if time is None or wave is None:
+        raise CaptureError(f"table lacks the column {'time' if time is None else column}")
+    values = np.array([wave[_index_at(time, SAMPLE_INSTANT + (first + row) * PERIOD + STAGE2_INSTANT)]
+                       for row in range(count)])
+    return float(values[np.argmax(np.abs(values))])

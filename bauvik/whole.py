@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bauvik.calibrate import parse_arguments, run
-from bauvik.capture import CaptureError, capture, read_table
+from bauvik.capture import CaptureError, capture, read_table, residue_peak
 from bauvik.records import Record, write_record
 
 # RECORD PLAN OF benches/whole.sp
@@ -41,6 +41,7 @@ def main(arguments=None):
             "--test-amplitude", str(TEST["amplitude"]),
         ])
         results = run(options)
+        peak = max((residue_peak(table, plan["first"], plan["samples"]) for plan in (CALIBRATION, TEST)), key=abs)
     except (OSError, ValueError, CaptureError) as error:
         print(f"whole: error: {error}", file=sys.stderr)
         return 1
@@ -50,6 +51,10 @@ def main(arguments=None):
     for name, value in results:
         print(f"{name} = {value:.4f}")
     print(f"unsteady_bits = {unsteady_cal + unsteady_test}")
+    print(f"a1_peak_mv = {1000 * peak:.1f}")
+    for name, record in (("cal", calibration), ("test", test)):
+        print(f"b2_min_{name} = {int(record.b2.min())}")
+        print(f"b2_max_{name} = {int(record.b2.max())}")
     return 0
 
 

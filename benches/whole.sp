@@ -21,7 +21,7 @@ rinn inn_src inn 50
 .tran 2n 13.6u
 
 .control
-save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9) v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d3_0) v(d3_1) v(d3_2) v(d3_3) v(d3_4) v(d3_5) v(d3_6) v(d3_7) v(d3_8) v(d3_9) v(d3_10) v(d3_11) v(d3_12) v(d3_13) v(d3_14) i(vdda) i(vddd)
+save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9) v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d3_0) v(d3_1) v(d3_2) v(d3_3) v(d3_4) v(d3_5) v(d3_6) v(d3_7) v(d3_8) v(d3_9) v(d3_10) v(d3_11) v(d3_12) v(d3_13) v(d3_14) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) v(xadc.a1p) v(xadc.a1n)
 run
 
 * SUPPLY CURRENT OVER THE TEST RECORD
@@ -30,11 +30,21 @@ meas tran iddd avg i(vddd) from=7u to=13.4u
 let supply_ma = -1000*(idda + iddd)
 echo "supply_ma = $&supply_ma"
 
-* CODES ON A 2 NS GRID
-linearize v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9) v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d3_0) v(d3_1) v(d3_2) v(d3_3) v(d3_4) v(d3_5) v(d3_6) v(d3_7) v(d3_8) v(d3_9) v(d3_10) v(d3_11) v(d3_12) v(d3_13) v(d3_14)
+* REFERENCE CURRENT
+* Drawn from vrefp by the three ladders and the DACs, returned mostly through vrefn
+meas tran irefp avg i(vrefp_src) from=7u to=13.4u
+meas tran irefn avg i(vrefn_src) from=7u to=13.4u
+let reference_ma = -1000*irefp
+let reference_n_ma = 1000*irefn
+echo "reference_ma = $&reference_ma"
+echo "reference_n_ma = $&reference_n_ma"
+
+* CODES AND A1 OUTPUT ON A 2 NS GRID
+let a1d = v(xadc.a1p) - v(xadc.a1n)
+linearize v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9) v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d3_0) v(d3_1) v(d3_2) v(d3_3) v(d3_4) v(d3_5) v(d3_6) v(d3_7) v(d3_8) v(d3_9) v(d3_10) v(d3_11) v(d3_12) v(d3_13) v(d3_14) a1d
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9) v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d3_0) v(d3_1) v(d3_2) v(d3_3) v(d3_4) v(d3_5) v(d3_6) v(d3_7) v(d3_8) v(d3_9) v(d3_10) v(d3_11) v(d3_12) v(d3_13) v(d3_14)
+wrdata codes.txt v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9) v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d3_0) v(d3_1) v(d3_2) v(d3_3) v(d3_4) v(d3_5) v(d3_6) v(d3_7) v(d3_8) v(d3_9) v(d3_10) v(d3_11) v(d3_12) v(d3_13) v(d3_14) a1d
 .endc
 
 .end

@@ -1,6 +1,6 @@
 import pytest
 
-from bauvik.capture import CaptureError, capture, read_table
+from bauvik.capture import CaptureError, capture, read_table, residue_peak
 from waveforms import VDD, write_table
 
 CODES = [(3, 12, 7), (15, 0, 1), (0, 15, 14), (8, 7, 0)]
@@ -69,3 +69,27 @@ def test_short_row_and_missing_header_fail(tmp_path):
     path.write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(CaptureError, match="header"):
         read_table(path)
+
+
+# RESIDUE PEAK
+@pytest.mark.parametrize("residues, peak", [
+    ([0.1, -0.3, 0.25, 0.0], -0.3),
+    ([-0.1, 0.3, -0.25, 0.0], 0.3),
+])
+def test_residue_peak_keeps_sign_of_largest(tmp_path, residues, peak):
+    write_table(tmp_path / "codes.txt", CODES, residues=residues)
+    assert residue_peak(read_table(tmp_path / "codes.txt"), 0, len(CODES)) == pytest.approx(peak)
+
+
+def test_residue_peak_reads_stage_two_instant_of_each_sample(tmp_path):
+    # Sample 1 holds the largest value, so a record from sample 2 must not see it
+    write_table(tmp_path / "codes.txt", CODES, residues=[0.1, 0.5, -0.2, 0.15])
+    assert residue_peak(read_table(tmp_path / "codes.txt"), 2, 2) == pytest.approx(-0.2)
+
+
+def test_residue_peak_without_column_fails(tmp_path):
+    write_table(tmp_path / "codes.txt", CODES)
+    table = read_table(tmp_path / "codes.txt")
+    del table["a1d"]
+    with pytest.raises(CaptureError, match="a1d"):
+        residue_peak(table, 0, 1)

@@ -59,3 +59,18 @@ def test_missing_table_fails(tmp_path, monkeypatch, capsys):
 def test_missing_supply_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert main([str(tmp_path)]) == 1
+
+
+def test_residue_peak_and_flash2_codes_are_printed(tmp_path, monkeypatch, capsys):
+    codes = plan_codes(7.6, 8.3)
+    residues = np.zeros(len(codes))
+    residues[TEST["first"] + 5] = -0.42
+    residues[CALIBRATION["first"] + 3] = 0.31
+    write_table(tmp_path / "codes.txt", codes, residues=residues)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert main([str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["a1_peak_mv"]) == pytest.approx(-420.0)
+    b2 = [code[1] for code in codes[TEST["first"]:TEST["first"] + TEST["samples"]]]
+    assert int(figures["b2_min_test"]) == min(b2)
+    assert int(figures["b2_max_test"]) == max(b2)

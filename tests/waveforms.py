@@ -5,8 +5,9 @@ import numpy as np
 VDD = 1.8
 
 
-def write_table(path, codes, late_flip=None, step=2e-9):
-    """Waveforms whose flash k holds codes[n][k] ones over its whole window for sample n."""
+def write_table(path, codes, late_flip=None, step=2e-9, residues=None):
+    """Waveforms whose flash k holds codes[n][k] ones over its whole window for sample n, and an
+    A1 output column a1d that holds residues[n] from 60 to 140 ns after sample n is taken."""
     cycles = len(codes) + 2
     time = np.arange(0, cycles * 100e-9 + step / 2, step)
     names = ["time"] + [f"v({flash}_{bit})" for flash in ("d1", "d2", "d3") for bit in range(15)]
@@ -19,6 +20,12 @@ def write_table(path, codes, late_flip=None, step=2e-9):
                 mask = (time >= start) & (time < start + 100e-9)
                 wave[mask] = VDD if bit < code[delay] else 0.0
             columns.append(wave)
+    a1d = np.zeros_like(time)
+    for n, value in enumerate(residues if residues is not None else []):
+        start = 48e-9 + n * 100e-9 + 12e-9
+        a1d[(time >= start) & (time < start + 80e-9)] = value
+    names.append("a1d")
+    columns.append(a1d)
     data = np.column_stack(columns)
     if late_flip is not None:
         flash, bit, n = late_flip
