@@ -1,7 +1,9 @@
 Bauvik output common-mode loops of A1 and A2, loop gain broken at cms/cmi
 
 * Both stages are held in their track state, where A1 carries its heaviest load (stage 2's
-* sampler and flash 2), and the flashes are held in precharge.
+* sampler and flash 2), and the flashes are held in precharge. An operating point cannot hold a
+* bootstrapped gate, so at ss stage 2's sampler switches barely conduct and A1 sees little of
+* the sampler. With those gates held at 2.4 V, A1 lost 2 deg at ss and stayed above A2.
 
 .include supplies.spice
 

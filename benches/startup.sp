@@ -52,9 +52,11 @@ echo "10 us ramp: settled at $&settled_ua uA, in band after $&start us"
 set start_fast = "$&start"
 
 * 1 MS RAMP
+* Steps of up to 1 us: the supply moves 1.8 mV a step, and the step control still shortens
+* the steps where the cell starts and after the ramp's end, where the band is read.
 alterparam ramp=1m
 reset
-tran 50n 1.02m 0 50n uic
+tran 0.5u 1.02m 0 1u uic
 let tramp = time[length(time)-1] - 20u
 let ip = i(vprobe)
 let settled = ip[length(ip)-1]

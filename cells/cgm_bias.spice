@@ -34,10 +34,15 @@ XM5 pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=
 XM6 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ two tail units, 2.8 uA each
 
 * START-UP
-* MS3 stays weakly on once running, and MS2 then holds kick near vss.
+* MS3 stays weakly on once running, and MS2 then holds kick near vss. MS3 is a stack of four
+* L 5 devices because a single W 0.42, L 20 pfet_01v8 falls in a bin whose Pclm is negative at
+* ss, where the kit's parameter check stops.
 XMS1 gate kick nbias vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1: kick well above leakage
 XMS2 kick nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of M3, sinks up to 5.6 uA
-XMS3 kick nbias vdda vdda sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 20: under 130 nA once running
+XMS3A kick nbias ms3a vdda sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 20 in all: under 130 nA once running
+XMS3B ms3a nbias ms3b vdda sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
+XMS3C ms3b nbias ms3c vdda sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
+XMS3D ms3c nbias vdda vdda sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack unit
 
 * WIRING
 CWP pbias vss 40f $ wire estimate, pbias line to A1 and A2

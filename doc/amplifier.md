@@ -8,7 +8,7 @@ A2 is the same circuit at a quarter of the current with 4x resistors. Its first 
 
 cgm_bias is a beta multiplier. Its gm device (W 5 um, L 0.5 um) runs at the first pair's current density (1.1 uA/um at tt), and eight copies of it with their bodies on their common source form the K = 8 side over a 16-unit resistor (24 kOhm). The core carries 5.6 uA per branch at tt. An NMOS copy feeds a PMOS diode of two tail units, which gives pbias. The NMOS diode of the core is nbias, used by the error amplifiers' tails.
 
-A weak PMOS (W 0.42 um, L 20 um) with its gate on nbias pulls the start-up node high while nbias is low, and an NMOS from the gm device's gate to nbias then injects current. Once the cell runs, an NMOS copy of the nbias diode holds the start-up node at vss. The start-up branch draws 42 nA at tt and at most 126 nA (ff, 85 C).
+A weak PMOS stack (four W 0.42 um, L 5 um devices) with its gates on nbias pulls the start-up node high while nbias is low, and an NMOS from the gm device's gate to nbias then injects current. Once the cell runs, an NMOS copy of the nbias diode holds the start-up node at vss. The start-up branch draws 38 nA at tt and at most 122 nA (ff, 85 C), from operating points of cgm_bias alone on 2026-12-20. A single L 20 um device would do the same, but at ss it falls in a model bin with a negative Pclm, which the kit's parameter check refuses (see the note on the cgm_bias start-up device).
 
 ## Gain split
 
@@ -65,21 +65,23 @@ At +600 mV differential output the conducting second-pair device keeps 0.178 V (
 
 The figures are from operating points of A1 with cgm_bias, R_L2 taken from a separate 6-unit string at the same corner. At ff, 85 C the CM injection still carries 14 uA, so the loop keeps control.
 
-The bench swing (benches/swing.sp, project row a1_swing, at least 0.8 V) overdrives both pairs from the bottom plates with the CM loop closed and reads the settled differential output in both polarities. signoff sim swing on 2026-12-20 (schematic) gave 0.898 V at ss, -40 C (1.016 and 1.088 V at 27 and 85 C), 0.952 V at tt, -40 C and 0.996 V at ff, -40 C, each corner's lowest at -40 C. That is below the tail current x R_L2 of the table, since the degeneration resistors keep part of the current on the far side, and above the 514 mV that a residue at the edge of the redundancy needs at a gain of 8.
+The bench swing (benches/swing.sp, project row a1_swing, at least 0.8 V) overdrives both pairs from the bottom plates with the CM loop closed and reads the settled differential output in both polarities. signoff sim swing on 2026-12-20 with the extracted stage-1 core gave 0.892 V at ss, -40 C (1.012 and 1.085 V at 27 and 85 C), 0.951 V at tt, -40 C and 1.004 V at ff, -40 C, each corner's lowest at -40 C. The schematic had given 0.898, 0.952 and 0.996 V at the same points. That is below the tail current x R_L2 of the table, since the degeneration resistors keep part of the current on the far side, and above the 514 mV that a residue at the edge of the redundancy needs at a gain of 8.
 
 ## Output CM loop
 
 Two 212 kOhm sense resistors (w 0.35 um) take the output CM into cms. The error amplifier compares cmi with vcm in a pair of long NMOS devices (W 3 um, L 6 um) over a PMOS mirror (W 2 um, L 4 um) and drives the gates of two PMOS current sources (W 40 um, L 2 um) into the outputs. A rise at cmi raises the control node and cuts the injected current. The dominant pole is at the control node, where a 1.0 pF MIM to vdda adds to the injectors' gates. The tail takes half the nbias current (2.8 uA), which keeps the crossover at 1 to 4 MHz, well below the output CM pole (about 25 MHz by hand). A2 uses 424 kOhm sense resistors, a quarter of the nbias current and 1.2 pF.
 
-The loop gain is T = -v(cms)/v(cmi) with the break at cms/cmi. Its DC value is 160 to 640. In the block-level residue transients of the Results table the output CM stayed within 1 mV of 0.9 V at every corner and at -40, 27 and 85 C. In the converter's residue bench, with the real stage 2, flash 2 and clock buffer, the CM at stage 2's sampling instant is off by up to 10.56 mV (ff_85C_1v90, -40 C, signoff sim residue, schematic), above the project's 10 mV row; doc/notes/s1_core-cm-step.md has the waveform and the open cause.
+The loop gain is T = -v(cms)/v(cmi) with the break at cms/cmi. Its DC value is 160 to 640. The loop integrates the CM error over the whole cycle, so any disturbance that repeats every cycle is averaged into the CM that the next stage samples. Stage 2's sampler used to be such a disturbance: its bootstraps charged from A1's outputs when stage 2 started to track, a dip of up to 150 mV that left the CM 8 to 11 mV high at stage 2's sampling instant. Stage 2's gates now come from one bootstrap charged from vcm (see the note on A1's output CM at stage 2's sampling instant).
 
-The phase margins below are from signoff sim cmloop (schematic, 2026-12-20): stage 1 and stage 2 assemblies with flash 2 and flash 3 (flash4p) as loads, held in their amplify states.
+In the converter's residue bench, with the real stage 2, flashes and clock buffer, A1's output CM at stage 2's sampling instant is within 2.91 mV of vcm at every corner and at -40, 27 and 85 C, and A2's at flash 3's strobe within 4.47 mV (signoff sim residue, 2026-12-20, extracted stage-1 core). A2's larger figure comes from nbias and pbias, which move when A1 swings to an end code (see the note on A2's output CM and the bias lines).
+
+The phase margins below are from signoff sim cmloop (2026-12-20, extracted stage-1 core): stage 1 and stage 2 assemblies with flash 2 and flash 3 (flash4p) as loads. Both stages are held in track, and the sense is continuous, so the AC run sees the loop as it works. Note that an operating point cannot hold a bootstrapped gate, so at ss the DC gate of stage 2's sampler sits near 1.5 V and A1 barely sees the sampler's capacitors; a development copy of the deck with that gate held at 2.4 V gave A1 70.1 deg instead of 72.3 deg at ss (schematic, before the change to stage 2's gate drive). A2 drives no sampler, and its margin is the worse one.
 
 | Corner | A1 phase margin | A2 phase margin | Crossover A1 / A2 |
 |---|---|---|---|
-| tt_27C_1v80 | 76.6 deg | 73.0 deg | 2.5 / 1.9 MHz |
-| ss_n40C_1v70 | 72.0 deg | 66.3 deg | 3.0 / 2.1 MHz |
-| ff_85C_1v90 | 85.1 deg | 83.6 deg | 1.1 / 0.9 MHz |
+| tt_27C_1v80 | 76.9 deg | 73.0 deg | 2.3 / 1.9 MHz |
+| ss_n40C_1v70 | 71.8 deg | 66.3 deg | 2.9 / 2.1 MHz |
+| ff_85C_1v90 | 85.7 deg | 83.6 deg | 1.0 / 0.9 MHz |
 
 ## Current at tt
 
@@ -114,8 +116,25 @@ All figures are from the schematic with estimated wire capacitance. The block-le
 
 The noise figure comes from .noise, so it is an estimate for a clocked circuit. The part below 100 kHz (flicker) is about 15 uV at the stage input and is included.
 
+## Converter benches
+
+These are signoff sim runs of the project's benches on 2026-12-20, with the extracted stage-1 core and every other block as schematic, after the changes to stage 2's gate drive, the unit switches and the start-up device. The residue bench reads settling at the end codes (see the note on the residue bench at the end codes).
+
+| Row or figure | Worst | Where | Bench |
+|---|---|---|---|
+| residue_gain | 7.30 to 7.70 | ff, -40 C / ss, 85 C | residue, 3 corners |
+| residue_settling | 0.37% | ss, 85 C, negative end-code step | residue, 3 corners |
+| residue_cm_error (A1) | 2.91 mV | ss, 85 C | residue, 3 corners |
+| cm2_error_mv (A2) | 4.47 mV | tt, -40 C | residue, 3 corners |
+| cm_loop_stability | 66.3 deg (A2) | ss | cmloop, 3 corners |
+| a1_swing | 0.892 V | ss, -40 C | swing, 3 corners |
+| sampler_delay | 0.277 ns | ss, 85 C | sampler, ss |
+| bias_startup | 0 us | every corner, -40 and 85 C | startup, 3 corners |
+
 ## Open points
 
 - A1 compression at ss, -40 C, 1.7 V is 1.3% at +-300 mV against a 1% target (see the note "A1 compression with undegenerated pairs"). The other corners we ran are under 0.8%.
 - The A1 offset (8.4 mV at 3 sigma from 30 samples) sits close to its 9 mV budget, and A2's (9.4 mV) is slightly above the same budget for stage 2.
-- The wire capacitances are estimates (15 fF per top plate, 20 fF per A1 output, 10 fF per A2 output, 40 fF per bias line). Settling keeps a wide margin at 0.6 pF, so we expect the extracted core to settle within 1% as well.
+- The wire capacitances outside the drawn core are estimates (10 fF per A2 output, 40 fF per bias line). With the extracted core the residue settles to 0.37% at the end codes.
+- A2's output CM at flash 3's strobe reaches 4.47 mV at tt, -40 C after an end-code cycle, because flash 2 disturbs nbias and with it pbias. Flashes 2 and 3 need their own nbias branch.
+- At the end codes A1's output CM moves by up to -5 mV while the output swings to +-0.59 V (ss, 85 C), which the loop takes out over about 100 ns.

@@ -1,30 +1,53 @@
 # A1 output common mode at stage 2's sampling instant
 
 The project row residue_cm_error (A1 output CM against vcm at stage 2's sampling instant, at most
-10 mV) failed at ff_85C_1v90 and -40 C in the signoff run of the first committed state: 15.56 mV,
-with two of the nine corner and temperature points above the limit. With the StrongARM replaced
-by the preamplified comparator in flashes 2 and 3 (flash4p), signoff sim residue at the same
-point gives 10.56 mV (schematic, 2026-12-20).
+10 mV) failed in the signoff run of the first committed state: 10.56 mV at ff_85C_1v90, -40 C, and
+10.23 mV at tt_27C_1v80, -40 C, with flash4p on A1 (schematic). The CM sat 8 to 11 mV high late
+in every amplify phase, after a dip of about 100 mV at its start, because the loop's integrator
+drives the mean CM error over the cycle to zero and cannot follow a disturbance that repeats
+every 100 ns.
 
-A copy of that run's deck that writes the CM waveform shows the shape. Each amplify phase starts
-with a dip of about -9 mV, then the CM rises to +9 to +11 mV within 30 ns and decays back to
-zero with a time constant of about 40 ns; in the 400 ns amplify phase of the settling cycle it
-was +10.7 mV at 40 ns, +8.8 mV at 50 ns and under 1 mV after 90 ns. The CM loop has its crossover
-at 1 to 4 MHz, so it cannot follow a disturbance that repeats every 100 ns, and what it leaves at
-the sampling instant is set by the step at the start of the phase, not by the loop gain (its DC
-error is under 1 mV).
+## Cause
 
-A second copy of the deck that also writes the top-plate, first-pair output, second-pair source and
-loop control nodes shows the cause. At the start of each amplify phase, while the top-plate switch
-opens and the unit switches move the bottom plates from the input to the references, the top
-plates' common mode falls from 0.200 V to 0.02 V for about 2 ns before settling at 0.172 V (the
-switch's charge). The first pair follows, and A1's output CM dips by about 100 mV for 1 to 2 ns
-and recovers within about 8 ns. The loop's integrator takes this dip every cycle, and since it
-drives the mean of the CM error over the cycle to zero, the rest of the cycle sits high: +4 to
-+5 mV in the track phase and +8 to +11 mV late in the amplify phase, when stage 2 samples. The
-control node moves by only 3 mV over a cycle, so the loop is doing what it was built to do.
+We reran the residue deck of signoff sim residue at ss_n40C_1v70, -40 C (schematic, 2026-12-20)
+by hand, writing the top and bottom plates, A1's outputs, the sense node, the loop's control node
+and stage 2's gate drive.
 
-Not fixed yet. The ways out are a CM sense that does not see the switch-over (a sampled sense,
-or a sense gated off for the first few nanoseconds of the amplify phase), or a smaller top-plate
-dip at the switch-over. The signoff run of the same state gives 7.69 to 10.56 mV over the nine corner and temperature
-points, above 10 mV at ff and tt at -40 C; the row stays on the pending list.
+- Between the input gates opening (148.6 ns) and the DAC step (150.6 ns) the floating bottom
+  plates take the input switches' charge, and both top plates fall from 0.20 V to 0.024 V. A1's
+  output CM moves by less than 10 mV in that gap.
+- The dip comes 0.4 to 0.7 ns after p2 rises: -96 mV at 151.0 ns and -154 mV at 151.2 ns. It
+  coincides with stage 2 starting to track. Stage 2's two bootstraps lift their capacitors'
+  bottom plates from vss to A1's outputs and charge the gate line, which takes about 90 fC a side
+  from A1's 9 kOhm outputs. A1's output CM then recovers with its own 5 to 6 ns time constant.
+- A copy of the deck whose stage-2 bootstraps charge from vcm instead gave -1.5 mV at 197.5 ns
+  instead of +9.6 mV, and the dip was gone.
+
+The top-plate dip in the gap is real but small in its effect on A1's output. The kick of stage 2's
+sampler on A1's high-impedance outputs is what the loop averaged.
+
+## Fix
+
+Stage 2's input gates are now driven by one bootstrap whose capacitor charges from vcm, not from
+A1's outputs (assembly stage2). Stage 2 samples A1 after it has settled, so its gates need not
+follow the input. With the gate at vcm plus about 0.88 VDD, the switches keep 1.2 V of VGS or more
+over A1's +-0.3 V swing a side. s1_core, A1's loop and the cmloop bench are unchanged (phase
+margin 71.8 deg for A1 at ss, as before).
+
+We weighed a track-and-hold between cms and cmi, closed while stage 1 tracks. The switch would
+sit at 0.9 V, where a transmission gate at ss, -40 C has hundreds of kOhm per um, so it would need
+a bootstrapped gate. Its charge would land on the error amplifier's gate alone (about 100 fF), a
+few mV a cycle, and an AC operating point cannot hold a bootstrapped gate, so the cmloop bench
+could not measure the sampled loop. Removing the kick at its source needed none of this.
+
+## Results
+
+| Run (2026-12-20) | Netlist | A1 CM error, worst of 3 temperatures |
+|---|---|---|
+| signoff sim residue, previous bench, ss / tt / ff, stage-2 drive changed only | schematic | 2.50 / 2.64 / 2.21 mV |
+| signoff sim residue, end-code bench, ss / tt / ff, all fixes | extracted stage-1 core | 2.91 / 1.93 / 2.63 mV |
+
+The worst figure is now read at the end codes. There A1's output CM moves by up to -5 mV while
+the output swings to +-0.59 V (ss, 85 C, waveform of the end-code bench, schematic), and the loop
+takes it out over about 100 ns. That shift is inside s1_core and was left alone. A2's figure is in
+the note on A2's common mode and the bias lines.
