@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # Benches call python3 -m bauvik..., so the environment's python3 comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all whole plots test pytest signoff pending layout prelatch-offset crossed \
+.PHONY: all whole plots test pytest signoff pending layout crossed \
 	whole-corners whole-mismatch clean
 
 all: test
@@ -84,13 +84,6 @@ whole-corners: $(VENV)/ready layout
 whole-mismatch: $(VENV)/ready layout
 	signoff sim signoff/bauvik.toml whole --corner $(MAIN_CORNER) --samples 2
 	signoff sim signoff/bauvik.toml whole --corner ss_n40C_1v70 --samples 1
-
-# Prelatch offset with 30 mismatch samples at every corner
-PRELATCH_CORNERS := tt_27C_1v80 ss_n40C_1v70 ff_85C_1v90
-prelatch-offset:
-	@for corner in $(PRELATCH_CORNERS); do \
-	  signoff sim signoff/bauvik.toml prelatch --corner $$corner --samples 30 || exit 1; \
-	done
 
 clean:
 	rm -rf build

@@ -1,8 +1,11 @@
 .subckt flash4 inp inn vrefp vrefn clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 vddd vss params: win=4 lin=1
 
 * LADDER
-* 100 ohm segments, sized against the comparators' kickback (cell ladder16)
+* Segments of 100 to 123 ohm against the comparators' kickback. Their lengths move each tap
+* outward by half the pull toward mid-scale that the flash bench measured inside the converter,
+* taken midway between the corners (doc/flash.md), so the static thresholds lead the pull.
 xladder vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp vss ladder16
++ l1=0.79 l2=0.5 l3=0.57 l4=0.67 l5=0.775 l6=0.865 l7=0.91 l8=0.915
 
 * COMPARATORS
 X1 inp inn tap1 tap15 clk q1 qb1 vddd vss strongarm win={win} lin={lin}

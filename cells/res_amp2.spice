@@ -17,7 +17,7 @@ XRS1_9 rs1_8 rs1_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ degeneration uni
 XRS1_10 rs1_9 rs1_10 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ degeneration unit
 XRS1_11 rs1_10 rs1_11 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ degeneration unit
 XRS1_12 rs1_11 s1n vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ degeneration unit
-XRL1P_1 d1p rl1p_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 51 units, 76.5k: stage-2 gain 7.9 at tt
+XRL1P_1 d1p rl1p_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 48 units, 72k: stage-2 gain near 7.4 at tt, room for the flash-2 errors
 XRL1P_2 rl1p_1 rl1p_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1P_3 rl1p_2 rl1p_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1P_4 rl1p_3 rl1p_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
@@ -64,11 +64,8 @@ XRL1P_44 rl1p_43 rl1p_44 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1P_45 rl1p_44 rl1p_45 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1P_46 rl1p_45 rl1p_46 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1P_47 rl1p_46 rl1p_47 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1P_48 rl1p_47 rl1p_48 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1P_49 rl1p_48 rl1p_49 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1P_50 rl1p_49 rl1p_50 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1P_51 rl1p_50 vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1N_1 d1n rl1n_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 51 units, matches RL1P
+XRL1P_48 rl1p_47 vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
+XRL1N_1 d1n rl1n_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 48 units, matches RL1P
 XRL1N_2 rl1n_1 rl1n_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1N_3 rl1n_2 rl1n_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1N_4 rl1n_3 rl1n_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
@@ -115,10 +112,7 @@ XRL1N_44 rl1n_43 rl1n_44 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1N_45 rl1n_44 rl1n_45 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1N_46 rl1n_45 rl1n_46 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 XRL1N_47 rl1n_46 rl1n_47 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1N_48 rl1n_47 rl1n_48 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1N_49 rl1n_48 rl1n_49 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1N_50 rl1n_49 rl1n_50 vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
-XRL1N_51 rl1n_50 vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
+XRL1N_48 rl1n_47 vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ load unit
 
 * SECOND PAIR
 * Crossed to the outputs, so the amplifier inverts from the top plates.

@@ -110,5 +110,94 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
      - The comparator and prelatch benches search the trip point at taps 1, 8 and 15 with the
        matching input levels, and print each.
      - Row comparator_offset (tap 15) and project rows comparator_offset_tap1 and
-       comparator_offset_tap8 at every corner with 30 mismatch samples; prelatch rows at the
-       three taps with 30 samples at ff in CI and at every corner in make prelatch-offset.
+       comparator_offset_tap8 on the preamplified comparator, and project rows
+       strongarm_offset_tap15, _tap1 and _tap8 on the StrongARM, each at every corner with 30
+       mismatch samples.
+
+Second round
+------------
+
+A reviewer with no part in the first circuits read them against the specification and the plan,
+worked from the recorded figures and reran the residue deck at ss, -40 C with the top plates
+saved. Cases 20 and 21 concern the real-number model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The stage-1 redundancy is overdrawn: worst of 15 comparators at 2.5 sigma 23 mV, flash-1
+       thresholds pulled 21 mV toward mid-scale, about 1 ns of aperture, A1 offset and
+       compression, together 50 to 58 mV against 41 to 43 mV of room.
+     - serious
+     - Flash 1's ladder is pre-distorted by the pull that the flash bench measures inside the
+       converter, and A1's first-pair load drops from 13 to 12 units (stage gain near 7.0).
+       A2's first-pair load drops from 51 to 48 units for stage 2's room. The budget is rebuilt
+       with measured figures in doc/redundancy.md.
+     - Project rows flash1_threshold_error and flash2_threshold_error (bench flash), a1_offset
+       and a2_offset (bench offset, 30 samples), strongarm_offset_* and comparator_offset_* at
+       every corner; make whole-mismatch (doc/redundancy.md).
+   * - 17
+     - A1's output CM error moves the outer flash-2 thresholds by twice its size; the measured
+       8 to 11 mV pulls them 15 to 21 mV.
+     - serious
+     - The CM dip came from stage 2's two bootstraps taking their charge from A1's outputs when
+       stage 2 starts to track, not from the top-plate dip. Stage 2's gate drive is one
+       bootstrap charged from vcm (doc/notes/s1_core-cm-step.md).
+     - Project rows residue_cm_error (A1, at most 5 mV) and residue_cm2_error (A2 before flash
+       3's strobe, at most 5 mV) at every corner and temperature; a prelatch run at an input CM
+       of 0.91 V moved the tap-15 and tap-1 trip points by 20.0 mV, the predicted 2 dCM
+       (doc/comparators.md).
+   * - 18
+     - The N-side bottom plates settle about 6 ns after the P side at ss, -40 C, and A1's output
+       overshoots by 60%.
+     - serious
+     - One switch per reference, its gate from a NAND or NOR of the phase and the decision. The
+       slow side was the PMOS pair to vrefp, with 0.2 V of overdrive cold
+       (doc/notes/unit_switch-dac-settling.md).
+     - Residue bench end-code samples, row residue_settling at every corner and temperature on
+       the extracted core.
+   * - 19
+     - residue_settling is measured on a benign 0.13 V step at a repeated code.
+     - serious
+     - The residue bench adds over-range samples at codes 0, 15 and 0, with residues near the edge
+       of the room, and judges the worse polarity (doc/notes/residue-bench-end-codes.md).
+     - Row residue_settling.
+   * - 20
+     - The model's threshold ramps of +-25 mV would miss thresholds pulled by 21 mV plus offset.
+     - serious
+     - The flash bench searches +-60 mV inside the clocked flash; the model is not built yet.
+     - Pending: row model_agreement.
+   * - 21
+     - The model's block runs would not fit in CI.
+     - serious
+     - The flash bench costs about 9 CPU-minutes a corner; the model is not built yet.
+     - Pending: CI time recorded in the README at the landing that adds the model.
+   * - 22
+     - cells/s1_core.spice holds four ideal wire-estimate capacitors that LVS refuses.
+     - minor
+     - Removed; the drawn core's extraction takes their place.
+     - LVS of signoff/s1_core.toml.
+   * - 23
+     - cgm_bias's start-up PMOS (W 0.42, L 20) has no valid model bin at ss.
+     - minor
+     - A stack of four W 0.42, L 5 devices (doc/notes/cgm_bias-startup-device.md).
+     - Row bias_startup at every corner, -40 and 85 C, and the planted start-up fault.
+   * - 24
+     - The three ladders draw about 1 mA from vrefp, twice the supply current, and nothing
+       reports it.
+     - minor
+     - Flashes 2 and 3 use 410 ohm segments, since their preamplifiers draw no channel charge
+       from the taps, and flash 1's pre-distorted ladder is about 14% longer.
+     - The whole bench prints reference_ma (no row); stated in the README.
+   * - 25
+     - The comparator_offset row reads the StrongARM, not the smallest pair used.
+     - serious
+     - The bench comparator now measures the preamplified comparator on its own ladder at
+       every corner with 30 samples; the StrongARM has its own bench and project rows.
+     - Row comparator_offset.

@@ -3,45 +3,85 @@
 Two comparators are used. Flash 1 (cells strongarm and flash4) samples the converter input
 through 50 ohm and uses the 4-input StrongARM with a delayed precharge release. Flashes 2 and 3
 (cells prelatch and flash4p) sample the residue amplifiers' outputs, whose 9 and 36 kOhm could
-not absorb the StrongARM's kickback (doc/notes/flash-kickback.md), and use a static 4-input
-preamplifier ahead of a latch.
+not absorb the StrongARM's kickback (note Flash kickback on the residue amplifier outputs), and use
+a static 4-input preamplifier ahead of a latch.
+
+Both comparators are measured alone on the flash ladder (cell ladder16), one cell with its
+references switched between taps 1, 8 and 15. Sigma over the mismatch samples measures mismatch
+only. The systematic pull of the 14 neighbours, the clocking and the real sources is measured by
+the flash bench (document Flash thresholds).
 
 ## prelatch
 
 The preamplifier is two NMOS pairs (W 3 um, L 1 um, the smallest input pair in the converter) on
 a 2 uA tail from nbias, with 400 kOhm res_high_po loads, a gain of about 4. Its input devices
-carry a constant current, so the strobe does not change their channel charge; the latch kicks
-only the preamplifier outputs. The latch is the StrongARM's cross-coupled core with its inputs
-on the preamplifier outputs, and an SR latch holds the decision.
+carry a constant current, so the strobe does not change their channel charge, and the latch kicks
+only the preamplifier outputs. The latch is the StrongARM's cross-coupled core with its inputs on
+the preamplifier outputs, and an SR latch holds the decision.
 
-The bench (benches/prelatch.sp) drives the whole flash4p through 36 kOhm and 150 fF per side,
-A2's output, with the references through 10 ohm and nbias from the converter's cgm_bias cell. It searches the trip points of comparators 1,
-8 and 15 in 11 bisection steps over +-30 mV around each tap, one strobe per trial, and takes the
-offset against the static tap difference. Decision time is at 1 mV beyond the trip point of
-comparator 8, slower polarity, with the SR latch preset the other way.
+The comparator bench (benches/comparator.sp) drives the cell through 36 kOhm and 150 fF per side
+(A2's output, the weaker of the two sources), with the references through 10 ohm, nbias from the
+converter's cgm_bias on its own supply (note Prelatch bench bias) and the strobe through the taper
+of clock_buf's strobe driver. Each trial starts from an operating point, strobes once at 2 ns and
+is read 6 ns later. Eight bisection steps over +-32 mV around the tap give 0.25 mV, and the offset
+is taken against the static tap difference. Decision time is taken at each of the three taps, 1 mV
+beyond the trip point with the SR latch preset the other way, and the slower polarity at the
+slowest tap is printed. The static current is read late in that evaluation, when only the
+preamplifier draws current.
 
-30 mismatch samples at each corner (`make prelatch-offset`, signoff sim, schematic, run on
-2026-12-20 with nbias from cgm_bias):
+30 mismatch samples at each corner (signoff sim of bench comparator, schematic, 2026-12-20; tt at
+19:29, ss at 19:05, ff at 19:12 UTC):
 
-| Corner | sigma tap 15 (mV) | sigma tap 1 (mV) | sigma tap 8 (mV) | decision (ns) | current per comparator (uA) |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 7.83 | 8.00 | 6.41 | 0.37 to 0.39 | 1.79 to 2.18 |
-| ss_n40C_1v70 | 7.93 | 8.11 | 6.71 | 0.56 to 0.58 | 1.11 to 1.43 |
-| ff_85C_1v90 | 7.81 | 8.04 | 6.31 | 0.32 to 0.34 | 2.77 to 3.24 |
+| Corner | sigma tap 15 (mV) | sigma tap 1 (mV) | sigma tap 8 (mV) | decision (ns) | static current (uA) | CPU time (min) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 6.25 | 7.19 | 5.01 | 0.38 | 2.44 | 1.3 |
+| ss_n40C_1v70 | 8.28 | 5.13 | 5.62 | 0.57 | 1.69 | 1.3 |
+| ff_85C_1v90 | 7.66 | 4.87 | 5.04 | 0.32 | 3.49 | 1.5 |
 
-The limit is 10 mV sigma. CI runs the 30 samples at ss, -40 C, the largest of the three at every
-tap, and the decision time at every corner without mismatch. An earlier version of the bench fed
-nbias from an ideal 5.6 uA reference, which held the tail near 2 uA at every corner and gave
-6.15 to 7.15 mV; doc/notes/prelatch-bench-bias.md has the comparison.
+The limit is 10 mV sigma (the specification's comparator_offset at tap 15, project rows at taps 1
+and 8) and 1.5 ns for the decision. Decision time and current are from the run without mismatch.
+Tap 8 comes out close to the mean of taps 1 and 15 sample by sample, since all four input devices
+conduct there. At tap 15 only the devices on inp and on refp (tap 15) conduct, and at tap 1 only
+those on inn and on refn (tap 15 again).
+
+### Input common mode
+
+The end taps lose two of the four input devices, so a common-mode error at the input moves their
+trip points by twice its size. Without mismatch at tt, an input common mode of 0.91 V instead of
+0.9 V moved the offsets at taps 15 and 1 (trip point less the static tap difference) from -0.21
+and +0.21 mV to -20.21 and +20.21 mV, 20.0 mV toward mid-scale each, and left tap 8 within the
+0.25 mV step (signoff sim of bench comparator with vcm at 0.9 and 0.91 V, schematic, 2026-12-20
+at 19:13 UTC). That is the factor that case 17 of the design review predicts, and it is why flash
+2 depends on A1's output common mode (note Flash thresholds outside the redundancy budget).
+
+### Earlier bench
+
+The earlier prelatch bench simulated the whole flash4p and took 5.7 CPU-minutes for 5 samples and
+the run without mismatch at ss (2026-12-20 at 18:54 UTC), and more on a loaded machine (note
+Prelatch bench run time). On the same 30 draws at ss, a copy of the comparator bench with the
+earlier search settings (+-30 mV, 11 steps, read 18 ns after the strobe) and the bench itself gave
+per-sample offsets within 0.13 mV of each other, and sigmas of 8.26, 5.14 and 5.61 mV against 8.28,
+5.13 and 5.62 mV at taps 15, 1 and 8 (signoff sim, schematic, 2026-12-20 at 19:05 and 19:07 UTC).
+With 5 samples at ss the earlier whole-flash bench gave 8.75, 4.43 and 5.63 mV (18:54 UTC) and the
+comparator bench 7.57, 4.70 and 4.82 mV. The two benches draw their mismatch in different netlists,
+and the bias cell's start-up changed between the two runs, so only the statistics compare, and with
+5 samples they agree within their spread.
 
 ## strongarm
 
-The StrongARM (cells strongarm and flash4) is measured by benches/comparator.sp on a single
-comparator, its inputs behind 50 ohm and its references taken from taps 1, 8 or 15 of the flash
-ladder (cell ladder16), with 30 mismatch samples at every corner in CI. Unlike the prelatch bench,
-it does not carry the kickback of the other 14 comparators; that was measured separately with a
-ramp through flash4 (doc/notes/comparator-kickback.md). From signoff sim
-runs of the same cell (schematic): at ss, -40 C, 1.7 V, sigma 7.57, 9.31 and 4.46 mV at taps 15,
-1 and 8 with a decision time of 1.42 ns; at tt, 6.35, 7.30 and 4.51 mV and 1.04 ns. The
-specification's comparator_offset row is taken on this bench at tap 15, with project rows at
-taps 1 and 8; the prelatch's smaller pair has its own rows (prelatch_offset_tap15, _tap1, _tap8).
+The strongarm bench (benches/strongarm.sp) measures one StrongARM cell, its inputs behind 50 ohm
+and its references from taps 1, 8 or 15 of the ladder. Each trial is one evaluation from
+precharge, read 18 ns after the strobe, in 12 bisection steps over +-40 mV. The offset is taken
+against the static tap difference, which keeps the kickback of the evaluation on its own taps in.
+
+30 mismatch samples at each corner (signoff sim of bench strongarm, schematic, 2026-12-20; tt at
+19:13, ss at 19:19, ff at 19:24 UTC):
+
+| Corner | sigma tap 15 (mV) | sigma tap 1 (mV) | sigma tap 8 (mV) | decision (ns) | supply current (uA) | CPU time (min) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 6.35 | 7.30 | 4.51 | 1.04 | 2.80 | 5.4 |
+| ss_n40C_1v70 | 7.57 | 9.31 | 4.46 | 1.42 | 2.60 | 5.1 |
+| ff_85C_1v90 | 6.07 | 6.67 | 4.60 | 0.87 | 3.34 | 4.8 |
+
+The limits are the project's: 10 mV sigma and 1.5 ns. Decision time is at tap 8, the slower
+polarity, and the supply current includes the charge taken from the strobe at 10 MS/s.

@@ -1,0 +1,97 @@
+# Flash thresholds
+
+The flash bench (benches/flash.sp) finds all 15 thresholds of flash 1 and of flash 2 inside the
+clocked converter, so each comparator works with its 14 neighbours, its real source and ladder
+impedances, and the converter's clocks at 10 MS/s. Two chains share the supplies and references
+and run side by side, each with its own clock_buf and cgm_bias as in the converter:
+
+- Chain a is stage 1 (assembly stage1) behind the 50 ohm input sources. Flash 1 sees the two
+  bootstraps and the 32 unit switches on its inputs and is strobed by clock_buf from the
+  top-plate gate edge.
+- Chain b drives s1_core through two bootstraps and 32 unit switches wired as in stage 1, with
+  the sub-DAC code held at 8 in place of flash 1's decisions, and carries stage 2 (assembly
+  stage2) on A1's outputs. A1 thus sees the real switch-over at the start of each amplify phase
+  and runs at its real output common mode, and flash 2 sees A1 through stage 2's sampling load.
+
+Chain b repeats the wiring of stage 1 without its flash, so it must follow any change to the
+sampler in assembly stage1.
+
+## Search
+
+Every 100 ns cycle is one trial for each flash. The input levels change 2 ns into the track
+phase, flash 1 strobes at 48 ns and flash 2 at 98 ns, and the transient is paused at 99.7 ns to
+read both decisions and to set the next levels with alter. A trial in which the latch nodes and the
+SR latch of the comparator under test are not at opposite rails fails the run.
+
+Flash 1's threshold is taken at its differential source level. Flash 2's threshold is A1's output
+difference when top2 falls, just ahead of flash 2's strobe, because the strobe and the stage-2
+top-plate switch kick A1's outputs by a few mV within the next 0.3 ns. The error of comparator k is
+its threshold less (k - 8)/8 of the reference span at the bench's vrefp and vrefn nodes. The
+static drop of the references into the ladders (about 15 mV of the 600 mV span) scales the sub-DAC
+by the same amount, which the calibration absorbs, so it is not counted as error.
+
+The first four cycles let the bias and A1's common-mode loop settle, and the next two put A1's
+output near +-450 mV to map chain b's input onto flash 2's input. The comparators of each flash are
+then searched in turn inside a window of +-60 mV around the ideal threshold:
+
+- the first trial is at the ideal threshold plus the error found for the previous comparator, or
+  minus the error of the mirror comparator 16 - k once that is known;
+- steps of 2, 4, 8 mV and so on, the last one at the window's edge, look for the other decision;
+- bisection then closes the bracket to 0.5 mV or less.
+
+A comparator that keeps one decision over the whole window, or has no 0.5 mV bracket after 14
+trials, fails the run, and the run is bounded at 220 cycles. With these rules a corner takes 92 to
+99 cycles and 8.4 to 9.1 CPU-minutes, against 130 cycles for a plain bisection of 8 trials per
+comparator.
+
+## Results
+
+Errors in mV at flash 1's input and at flash 2's input (A1's output difference), from signoff sim of
+bench flash at each corner on 2026-12-20, started at 19:24 (tt), 19:05 (ss) and 19:16 UTC (ff). The
+circuits are schematics except the stage-1 core, which is its extracted layout (capacitance only).
+
+| Comparator | Flash 1, tt | Flash 1, ss | Flash 1, ff | Flash 2, tt | Flash 2, ss | Flash 2, ff |
+|---|---|---|---|---|---|---|
+| 1 | -9.75 | -1.38 | -0.63 | 0.39 | -5.24 | 3.85 |
+| 2 | 0.63 | 6.75 | 6.75 | 0.02 | -5.03 | 3.11 |
+| 3 | 7.25 | 12.63 | 10.38 | -0.70 | -5.14 | 2.31 |
+| 4 | 10.13 | 15.50 | 11.25 | -1.24 | -4.71 | 1.54 |
+| 5 | 9.75 | 13.88 | 9.63 | -1.82 | -4.65 | 0.89 |
+| 6 | 7.38 | 10.25 | 7.00 | -1.86 | -4.24 | 0.53 |
+| 7 | 3.75 | 5.13 | 3.63 | -1.54 | -3.10 | 0.01 |
+| 8 | 0.00 | 0.38 | -0.13 | -0.21 | 0.13 | -0.08 |
+| 9 | -3.88 | -6.00 | -3.75 | 1.54 | 3.01 | -0.12 |
+| 10 | -7.50 | -11.13 | -7.13 | 1.92 | 4.37 | -0.17 |
+| 11 | -9.88 | -14.25 | -10.00 | 1.54 | 4.77 | -0.89 |
+| 12 | -10.25 | -15.63 | -11.38 | 1.13 | 4.78 | -1.70 |
+| 13 | -7.63 | -12.75 | -10.50 | 0.64 | 4.90 | -2.30 |
+| 14 | -0.75 | -7.13 | -6.88 | 0.11 | 4.95 | -2.95 |
+| 15 | 9.63 | 1.25 | 0.50 | -0.74 | 4.93 | -4.02 |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| flash1_error_mv (largest magnitude) | 10.25 | 15.63 | 11.38 |
+| flash2_error_mv (largest magnitude) | 1.92 | 5.24 | 4.02 |
+| reference_span_mv | 585.5 | 587.0 | 583.6 |
+| a1_cm_mv, A1's output CM less vcm when stage 2 samples | -4.63 | -5.77 | -3.08 |
+| flash2_gain, chain b input to A1 output | 7.49 | 7.30 | 7.36 |
+| cycles | 99 | 96 | 92 |
+| CPU time (min) | 8.9 | 9.1 | 8.4 |
+
+A positive error below mid-scale (comparators 1 to 7) and a negative one above it mean a threshold
+pulled toward mid-scale. Flash 1's inner thresholds are pulled inward by up to 15.6 mV at ss, far
+beyond the 3 mV that the architecture note (section Budgets) gives ladder error and kickback
+together. Its end thresholds are pushed outward by about 10 mV at tt and stay within 1.4 mV at ss
+and ff. Flash 2 stays within 5.3 mV at every corner. Its end thresholds move outward at ss and
+inward at ff, although A1's output common mode is low at both, so the common mode is not its only
+term. The note Flash thresholds outside the redundancy budget has the causes.
+
+## Repeatability
+
+Two runs at tt with a plain bisection (18:25 UTC, on the circuits as they stood then, with the
+schematic stage-1 core), one with the trapezoidal and one with the Gear integration method, agreed within one bisection step (0.47 mV) on flash 1 and
+within 0.54 mV on flash 2. A plain bisection and the stepped search above, run on the same circuits
+at tt (18:25 and 18:52 UTC), agreed within 0.5 mV on flash 1 but differed by up to 2 mV on flash 2,
+because A1's output common mode at the sampling instant depends on the residues of the preceding
+cycles and so on the order of the trials. Flash 2's figures therefore carry about 2 mV of spread
+from the search itself.
