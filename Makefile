@@ -3,12 +3,13 @@ MAIN_CORNER := tt_27C_1v80
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+WHOLE_RUNS := whole-ss whole-ff whole-mismatch-tt whole-mismatch-ss
 
 # Benches call python3 -m bauvik..., so the environment's python3 comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all whole plots test pytest signoff pending layout crossed \
-	whole-corners whole-mismatch clean
+	whole-corners whole-mismatch $(WHOLE_RUNS) clean
 
 all: test
 
@@ -65,25 +66,31 @@ crossed-%: $(VENV)/ready layout
 	@for corner in $(CROSSED_CORNERS); do \
 	  log=build/crossed/$*.$$corner.log; \
 	  rm -f build/signoff/crossed.sim.$*/spec/values.csv; \
-	  if signoff sim sweeps/crossed.toml $* --corner $$corner > $$log 2>&1 \
-	      && cp build/signoff/crossed.sim.$*/spec/values.csv build/crossed/$*.$$corner.csv; then \
-	    echo "== $* $$corner: done"; \
+	  signoff sim sweeps/crossed.toml $* --corner $$corner --samples 0 > $$log 2>&1; \
+	  status=$$?; \
+	  if cp build/signoff/crossed.sim.$*/spec/values.csv build/crossed/$*.$$corner.csv 2>/dev/null; then \
+	    echo "== $* $$corner: ran, exit $$status"; \
 	  else \
 	    echo "$*,$$corner,failed: see $$log,," > build/crossed/$*.$$corner.csv; \
 	    echo "== $* $$corner: FAILED, see $$log"; \
 	  fi; \
 	done
 
-# Whole converter at the slow and fast corners, each calibrated on its own first record
-whole-corners: $(VENV)/ready layout
-	@for corner in ss_n40C_1v70 ff_85C_1v90; do \
-	  signoff sim signoff/bauvik.toml whole --corner $$corner || exit 1; \
-	done
+# Whole converter at the slow and fast corners, each calibrated on its own first record, and
+# with fixed-seed mismatch: two samples at typical and two at slow, the fewest that signoff sim
+# takes. Each run has a configuration of its own under build/, so make -j runs them side by side.
+whole-corners: whole-ss whole-ff
+whole-mismatch: whole-mismatch-tt whole-mismatch-ss
 
-# Whole converter with fixed-seed mismatch: two samples at typical, one at slow
-whole-mismatch: $(VENV)/ready layout
-	signoff sim signoff/bauvik.toml whole --corner $(MAIN_CORNER) --samples 2
-	signoff sim signoff/bauvik.toml whole --corner ss_n40C_1v70 --samples 1
+whole-ss whole-ff whole-mismatch-tt whole-mismatch-ss: $(VENV)/ready layout
+	@mkdir -p build/configs
+	@echo 'include = "signoff/bauvik.toml"' > build/configs/$@.toml
+	signoff sim build/configs/$@.toml whole $(WHOLE_ARGS_$@)
+
+WHOLE_ARGS_whole-ss := --corner ss_n40C_1v70
+WHOLE_ARGS_whole-ff := --corner ff_85C_1v90
+WHOLE_ARGS_whole-mismatch-tt := --corner $(MAIN_CORNER) --samples 2
+WHOLE_ARGS_whole-mismatch-ss := --corner ss_n40C_1v70 --samples 2
 
 clean:
 	rm -rf build

@@ -14,14 +14,14 @@ A weak PMOS stack (four W 0.42 um, L 5 um devices) with its gates on nbias pulls
 
 | Pair | Device (W/L, um) | Tail per side | Degeneration | Load | Gain at tt |
 |---|---|---|---|---|---|
-| A1 first | 20/0.5, nf 4 | 8 units, 22 uA | 3 units, 4.5 kOhm | 13 units, 19.5 kOhm | 3.25 |
+| A1 first | 20/0.5, nf 4 | 8 units, 22 uA | 3 units, 4.5 kOhm | 12 units, 18 kOhm | 3.0 |
 | A1 second | 64/0.35, nf 8 | 28 units, 77 uA | 3 units, 4.5 kOhm | 6 units, 9 kOhm | 2.55 |
-| A2 first | 20/0.5, nf 4 | 2 units, 5.6 uA | 12 units, 18 kOhm | 51 units, 76.5 kOhm | 3.7 |
+| A2 first | 20/0.5, nf 4 | 2 units, 5.6 uA | 12 units, 18 kOhm | 48 units, 72 kOhm | 3.5 |
 | A2 second | 16/0.35, nf 2 | 7 units, 19 uA | 12 units, 18 kOhm | 24 units, 36 kOhm | 2.46 |
 
 We put the larger gain in the first pair rather than the second. With degeneration, the output pair's full-scale swing (tail current x R_L2) no longer follows its gain, since the pair's total branch current is fixed at 2 x 0.9 V / R_L2 by the output CM and the tails can take most of it. The second pair then needs heavy degeneration (gm x R_S / 2 is 2.3 at tt) to stay within a few percent of linear at +-600 mV, which leaves it a gain of 2.55. The first pair is degenerated more lightly (0.63). More first-pair gain also lowers the input-referred noise of the first-pair loads.
 
-The pairs are longer than the 0.15 um that the design review proposed (finding 1). The pfet_01v8 at L = 0.15 um has an intrinsic gain gm x ro of only 5 to 10, so a gain set by R_L would also depend on ro. At L = 0.5 um (first pair) and 0.35 um (second pair) gm x ro is 30 to 120, and the higher threshold keeps the second pair saturated at 1.2 V output at ff, 85 C (0.19 V of VSD). The first pair's 10 um2 gives the offset below. Its gate, the top-plate switch (13 fF) and the wire estimate (15 fF) put C_p,top at 65 fF, so alpha = 1000 / 1065 = 0.94 at tt. A1 from the top plates is 8.3 and the stage-1 residue gain is 7.8.
+The pairs are longer than the 0.15 um that the design review proposed (finding 1). The pfet_01v8 at L = 0.15 um has an intrinsic gain gm x ro of only 5 to 10, so a gain set by R_L would also depend on ro. At L = 0.5 um (first pair) and 0.35 um (second pair) gm x ro is 30 to 120, and the higher threshold keeps the second pair saturated at 1.2 V output at ff, 85 C (0.19 V of VSD). The first pair's 10 um2 gives the offset below. Its gate, the top-plate switch (13 fF) and the wire estimate (15 fF) put C_p,top at 65 fF, so alpha = 1000 / 1065 = 0.94 at tt. A1 from the top plates was 8.3 and the stage-1 residue gain 7.8 with 13 load units. The drawn core adds about 40 fF of top-plate wiring a side (alpha 0.91, see doc/layout.md), and the first-pair loads are now 12 units to give the redundancy room of doc/redundancy.md, so the residue gain is 6.82 to 7.09 on the extracted core. A2's first-pair loads went from 51 to 48 units for the same reason.
 
 ## Headroom at ss, -40 C, 1.7 V
 
@@ -118,23 +118,29 @@ The noise figure comes from .noise, so it is an estimate for a clocked circuit. 
 
 ## Converter benches
 
-These are signoff sim runs of the project's benches on 2026-12-20, with the extracted stage-1 core and every other block as schematic, after the changes to stage 2's gate drive, the unit switches and the start-up device. The residue bench reads settling at the end codes (see the note on the residue bench at the end codes).
+These are signoff sim runs of the project's benches on 2026-12-20, with the extracted stage-1 core
+(12 first-pair load units) and every other block as schematic, after the changes to stage 2's
+gate drive, the unit switches, the start-up device and the first-pair loads. The residue bench
+reads settling at the end codes (see the note on the residue bench at the end codes).
 
 | Row or figure | Worst | Where | Bench |
 |---|---|---|---|
-| residue_gain | 7.30 to 7.70 | ff, -40 C / ss, 85 C | residue, 3 corners |
+| residue_gain | 6.82 to 7.09 | ff, -40 C / ss, 85 C | residue, 3 corners |
 | residue_settling | 0.37% | ss, 85 C, negative end-code step | residue, 3 corners |
-| residue_cm_error (A1) | 2.91 mV | ss, 85 C | residue, 3 corners |
-| cm2_error_mv (A2) | 4.47 mV | tt, -40 C | residue, 3 corners |
+| residue_cm_error (A1) | 3.04 mV | ff, 85 C | residue, 3 corners |
+| residue_cm2_error (A2) | 3.53 mV | ff, -40 C | residue, 3 corners |
 | cm_loop_stability | 66.3 deg (A2) | ss | cmloop, 3 corners |
-| a1_swing | 0.892 V | ss, -40 C | swing, 3 corners |
-| sampler_delay | 0.277 ns | ss, 85 C | sampler, ss |
-| bias_startup | 0 us | every corner, -40 and 85 C | startup, 3 corners |
+| a1_swing | 0.873 V | ss, -40 C | swing, 3 corners |
+| input_noise (estimate) | 185.2 uV | ff, 85 C | noise, ff |
+| bias_startup | 0 us | ss, -40 and 85 C | startup, ss |
+| a1_offset, mean and 3 sigma | -10.3 to 8.5 mV | ff | offset, 30 samples, 3 corners |
+| a2_offset, mean and 3 sigma | -10.9 to 10.0 mV | ff / tt | offset, 30 samples, 3 corners |
+| stage-2 gain (no mismatch) | 7.25 to 7.40 | ss / tt | offset, 3 corners |
 
 ## Open points
 
 - A1 compression at ss, -40 C, 1.7 V is 1.3% at +-300 mV against a 1% target (see the note "A1 compression with undegenerated pairs"). The other corners we ran are under 0.8%.
-- The A1 offset (8.4 mV at 3 sigma from 30 samples) sits close to its 9 mV budget, and A2's (9.4 mV) is slightly above the same budget for stage 2.
+- The A1 offset in the amplify phase (-10.3 to 8.5 mV, mean and 3 sigma) is above the 9 mV of the first budget, and A2's (up to 13.8 mV in one draw) well above it. The rebuilt budget of doc/redundancy.md takes 10.5 and 14.5 mV and still closes both stages with 7 to 9 mV of margin.
 - The wire capacitances outside the drawn core are estimates (10 fF per A2 output, 40 fF per bias line). With the extracted core the residue settles to 0.37% at the end codes.
-- A2's output CM at flash 3's strobe reaches 4.47 mV at tt, -40 C after an end-code cycle, because flash 2 disturbs nbias and with it pbias. Flashes 2 and 3 need their own nbias branch.
+- A2's output CM at flash 3's strobe reached 4.47 mV at tt, -40 C after an end-code cycle (3.53 mV worst with the present loads), because flash 2 disturbs nbias and with it pbias. Flashes 2 and 3 would need their own nbias branch.
 - At the end codes A1's output CM moves by up to -5 mV while the output swings to +-0.59 V (ss, 85 C), which the loop takes out over about 100 ns.
