@@ -47,7 +47,8 @@ pending:
 # Writes doc/plots/whole_spectrum.png and doc/plots/whole_error.png.
 WHOLE_RUN := build/signoff/bauvik.sim.whole/spec/whole/$(MAIN_CORNER)
 plots: $(VENV)/ready
-	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --label "(signoff sim whole, tt, schematic)"
+	$(VENV)/bin/pip install -q -e ".[plots]"
+	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --label "(signoff sim whole, tt, extracted stage-1 core)"
 
 # LONGER SWEEPS
 # Each is longer than CI holds. Their results, failures too, are recorded in doc/corners.md.

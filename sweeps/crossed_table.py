@@ -2,7 +2,7 @@
 
 Reads the figures that make crossed leaves in build/crossed/ and the limits of the rows from
 signoff/bauvik.toml and its included limits file, and prints one markdown row per figure with the
-value at each crossed corner's own temperature.
+value at each crossed corner's own temperature (both ends of a mean and 3-sigma row).
 """
 
 import csv
@@ -44,7 +44,7 @@ def main(folder="build/crossed", config="signoff/bauvik.toml"):
                 name, where, value = record[0], record[1], float(record[2])
                 if "temp=" in where and f"temp={own_temperature(corner)}" not in where:
                     continue
-                table.setdefault(name, {})[corner] = value
+                table.setdefault(name, {}).setdefault(corner, []).append(value)
     if not table:
         print(f"no figures in {folder}", file=sys.stderr)
         return 1
@@ -56,12 +56,12 @@ def main(folder="build/crossed", config="signoff/bauvik.toml"):
             else (f"at least {low}" if low is not None else f"at most {high}" if high is not None else "")
         cells = []
         for corner in CORNERS:
-            value = table[name].get(corner)
-            if value is None:
+            values = table[name].get(corner)
+            if values is None:
                 cells.append("not run")
                 continue
-            miss = (low is not None and value < low) or (high is not None and value > high)
-            cells.append(f"{value:.4g}" + (" (missed)" if miss else ""))
+            miss = any((low is not None and value < low) or (high is not None and value > high) for value in values)
+            cells.append(" / ".join(f"{value:.4g}" for value in sorted(values)) + (" (missed)" if miss else ""))
         print(f"| {name} | {limit} | " + " | ".join(cells) + " |")
     for item in failed:
         print(f"\nFailed to run: {item}")

@@ -38,6 +38,12 @@ preamplifier draws current.
 | ss_n40C_1v70 | 8.28 | 5.13 | 5.62 | 0.57 | 1.69 | 1.3 |
 | ff_85C_1v90 | 7.66 | 4.87 | 5.04 | 0.32 | 3.49 | 1.5 |
 
+Since these runs the ladder of flashes 2 and 3, which the bench instantiates, has 410 ohm segments
+(w 1.41 um) instead of 100 ohm, and the mismatch draws moved with the changed netlist. The same
+bench with 30 samples then gave 8.45, 4.97 and 5.20 mV (tt), 8.83, 5.19 and 5.62 mV (ss) and
+8.27, 4.87 and 5.00 mV (ff) at taps 15, 1 and 8, with decisions in 0.37, 0.57 and 0.32 ns
+(signoff sim of bench comparator, schematic, 2026-12-20, runs ending at 20:14 UTC).
+
 The limit is 10 mV sigma (the specification's comparator_offset at tap 15, project rows at taps 1
 and 8) and 1.5 ns for the decision. Decision time and current are from the run without mismatch.
 Tap 8 comes out close to the mean of taps 1 and 15 sample by sample, since all four input devices
@@ -82,6 +88,11 @@ against the static tap difference, which keeps the kickback of the evaluation on
 | tt_27C_1v80 | 6.35 | 7.30 | 4.51 | 1.04 | 2.80 | 5.4 |
 | ss_n40C_1v70 | 7.57 | 9.31 | 4.46 | 1.42 | 2.60 | 5.1 |
 | ff_85C_1v90 | 6.07 | 6.67 | 4.60 | 0.87 | 3.34 | 4.8 |
+
+With flash 1's pre-distorted ladder in the bench (segments of 100 to 125 ohm, doc/redundancy.md)
+the same draws gave 6.34, 7.27 and 4.51 mV (tt), 7.55, 9.27 and 4.46 mV (ss) and 6.07, 6.64 and
+4.60 mV (ff) at taps 15, 1 and 8, with decisions in 1.04, 1.42 and 0.88 ns (signoff sim of bench
+strongarm, schematic, 2026-12-20, runs ending at 20:31 UTC).
 
 The limits are the project's: 10 mV sigma and 1.5 ns. Decision time is at tap 8, the slower
 polarity, and the supply current includes the charge taken from the strobe at 10 MS/s.

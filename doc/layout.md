@@ -122,7 +122,11 @@ residue_gain, 6.5 to 8.5:
 | ff_85C_1v90, extracted | 7.307 | 7.402 | 7.387 |
 | ff_85C_1v90, schematic | 7.622 | 7.734 | 7.723 |
 
-Extraction lowers the gain by 4.1 to 4.4% at every point. In a rerun of the ff_85C_1v90, -40 C
+Extraction lowers the gain by 4.1 to 4.4% at every point. The first-pair load was then lowered
+from 13 to 12 units to make room for the flash errors (doc/redundancy.md), and `signoff run -j 2
+signoff/s1_core.toml` on the redrawn core (2026-12-20, 19:57) gave 6.82, 6.96 and 6.97 at tt,
+6.79, 7.02 and 7.07 at ss and 6.77, 6.85 and 6.84 at ff (-40, 27 and 85 C), with DRC, LVS and
+the planted fault as before. In a rerun of the ff_85C_1v90, -40 C
 deck with the waveforms written, the top plates move by 18.0 mV for the 20 mV bottom-plate
 step on each side (alpha 0.90, close to the estimate above), both top plates drop by the same 9.6 mV
 when the switch opens, and the output is within 0.2 mV of its final value 38 ns after each
@@ -151,7 +155,9 @@ residue bench than the other two.
 | ff_85C_1v90, 85 C | 7.412 / 7.753 | 0.121 / 0.125 | 2.63 / 2.85 |
 
 The extracted core lowers the residue gain by 3.4 to 4.5% and stays inside 6.5 to 8.5, the
-settling inside 1% and the CM error inside 10 mV. The worst settling, 0.37% at ss, 85 C, is the
+settling inside 1% and the CM error inside 10 mV. With the 12-unit first-pair load the residue
+bench on the extracted core gives 6.82 to 7.09, at most 0.37% and at most 3.04 mV over the same
+nine points (signoff sim residue, 2026-12-20, runs ending at 20:33, doc/amplifier.md). The worst settling, 0.37% at ss, 85 C, is the
 end-code step to code 0. A rerun of that deck with the waveforms written shows the top plates
 apart within 1 ns of the DAC step, a kick of the output of about 0.2 V with the wrong sign for
 about 4 ns, when stage 2 starts to track with its bottom plates still at the other end code's

@@ -90,6 +90,27 @@ at ss (1.42 ns) is already near the 1.5 ns row.
 
 ## With mismatch
 
-`make whole-mismatch` runs the whole converter with fixed-seed mismatch. The table is filled in by
-its runs below, with A1's largest output where stage 2 samples it (a1_peak_mv) against stage 2's
-range of 562.5 + 637.5 / G2 mV.
+`make whole-mismatch` runs the whole converter with fixed-seed mismatch, two samples at tt and two
+at ss (signoff sim takes no fewer than two), each calibrated on its own first record. The runs are
+from 2026-12-20 on the schematic with the extracted stage-1 core, and their transients are
+noiseless. A1's peak is its largest output where stage 2 samples it, over both records, against
+stage 2's range of 562.5 + 637.5 / G2, about 650 mV.
+
+| Run | Peak error (LSB) | Corrected SNDR (dB) | Raw SNDR (dB) | A1 peak (mV) | Flash-2 codes | Supply (mA) |
+|---|---|---|---|---|---|---|
+| tt, no mismatch (make whole) | 0.96 | 58.24 | 42.32 | -363 | 3 to 12 | 0.486 |
+| tt, sample 1 | 1.32 | 57.05 | 40.83 | 365 | 3 to 12 | 0.483 |
+| tt, sample 2 | 0.88 | 58.15 | 40.38 | 329 | 3 to 12 | 0.479 |
+| ss, no mismatch | 0.96 | 56.95 | 40.94 | -352 | 3 to 12 | 0.408 |
+| ss, sample 1 | 1.36 | 55.26 | 39.05 | 351 | 3 to 12 | 0.405 |
+| ss, sample 2 | 1.37 | 57.18 | 38.54 | -363 | 3 to 12 | 0.402 |
+
+Every run converts within 1.4 LSB after calibration, and no stage-2 sample came near an end of
+flash 2 (codes 3 to 12 of 0 to 15). The largest stage-1 residue seen, A1's 365 mV over a gain of
+about 7, is 52 mV, 14 mV beyond the ideal 37.5 mV and well inside the 92 mV at which stage 2 would
+run out. A 64-sample record reaches a given residue only where its samples fall, so these runs
+show that the converter works with mismatch and not how close its worst sample comes to the room.
+
+At crossed corners the budget is worked in doc/corners.md: it still fits at ff, -40 C, 1.9 V and
+at ff with high resistors, and it does not at sf, -40 C, where the StrongARM's offset sigma rises
+to 14 mV.

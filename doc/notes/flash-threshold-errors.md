@@ -25,12 +25,13 @@ cycles that search comparator 4:
 The end comparators see the smallest dip, and at tt they are pushed outward by about 10 mV
 instead. The static drop of the references is not part of these errors.
 
-Not fixed. The error is systematic and smooth along the ladder, but it changes from 10 to 16 mV
-between corners, so a ladder pre-distorted by the measured pull would leave about 3 mV at the
-other corners. The other ways out are a stiffer ladder (shorter segments, at more reference current
-than the 375 uA of each flash now), a release delay that waits for the taps (the StrongARM decides
-in 1.42 ns at ss against the 1.5 ns row, so there is little time to give), or less drain coupling
-into the reference gates.
+Fixed by pre-distorting flash 1's ladder. The segment lengths of ladder16 are parameters, and
+flash4 sets them so that each tap sits outward by half of the pull, taken midway between the three
+corners. Two rounds of `signoff sim flash` at tt, ss and ff (2026-12-20, runs ending at 20:12
+and 20:24 UTC) brought the largest error from 10.3, 15.6 and 11.4 mV to 5.4, 2.8 and 4.0 mV. The remaining
+spread between corners is about 9 mV at the end comparators, so a third round would gain little.
+The pull depends on the corner more than the three locked corners show: at ff, -40 C, 1.9 V it is
+25 mV, at sf, -40 C and at ff with high resistors 13.75 mV (doc/corners.md).
 
 ## Flash 2
 
@@ -54,4 +55,5 @@ outputs step by about 2 mV within 0.3 ns after top2 falls, which the comparator 
 does not count, and that explains part of it at most.
 
 Flash 2 now needs about 5 mV in the budget, and only while A1's output common mode stays within a
-few mV of vcm at the sampling instant.
+few mV of vcm at the sampling instant. With the ladders of flashes 2 and 3 at 410 ohm a segment
+(w 1.41 um) the errors were 1.6, 4.5 and 4.2 mV at tt, ss and ff (same runs).
