@@ -67,7 +67,7 @@ crossed-%: $(VENV)/ready layout
 	@for corner in $(CROSSED_CORNERS); do \
 	  log=build/crossed/$*.$$corner.log; \
 	  rm -f build/signoff/crossed.sim.$*/spec/values.csv; \
-	  signoff sim sweeps/crossed.toml $* --corner $$corner --samples 0 > $$log 2>&1; \
+	  signoff sim sweeps/crossed.toml $* --corner $$corner > $$log 2>&1; \
 	  status=$$?; \
 	  if cp build/signoff/crossed.sim.$*/spec/values.csv build/crossed/$*.$$corner.csv 2>/dev/null; then \
 	    echo "== $* $$corner: ran, exit $$status"; \

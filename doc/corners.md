@@ -41,7 +41,8 @@ strongarm, comparator, flash and offset, which between them exercise every leaf 
 below is written by sweeps/crossed_table.py from the figures that make crossed leaves in
 build/crossed/, at each corner's own temperature. Benches whose rows run at -40, 27 and 85 C ran
 at all three, and the rows with mismatch samples (strongarm, comparator, offset) ran their 30
-samples. The seven flash runs were started side by side from configurations that include
+samples, more than one run a corner needs, because that is what found the StrongARM's offset at
+sf, -40 C. The seven flash runs were started side by side from configurations that include
 sweeps/crossed.toml, to save time, and so were the repeated residue runs at sf and at ss with low
 passives.
 
