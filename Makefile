@@ -53,7 +53,8 @@ plots: $(VENV)/ready
 # LONGER SWEEPS
 # Each is longer than CI holds. Their results, failures too, are recorded in doc/corners.md.
 
-# Shortest bench of each block at the crossed corners of sweeps/crossed.toml, no mismatch
+# Shortest bench of each block at the crossed corners of sweeps/crossed.toml, with the mismatch
+# samples of rows that have them
 CROSSED_CORNERS := ss_85C_1v70 ff_n40C_1v90 ff_85C_1v70 sf_n40C_1v70 fs_n40C_1v70 \
 	ss_n40C_1v70_rclow ff_85C_1v90_rchigh
 CROSSED_BENCHES := startup residue swing cmloop sampler clock strongarm comparator flash offset
