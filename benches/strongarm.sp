@@ -17,7 +17,8 @@ crefp vrefp 0 100n
 crefn vrefn 0 100n
 
 * LADDER
-* The ladder of flash4, so the comparator sees the real tap impedance.
+* The ladder of flash4, so the comparator sees the real tap impedance. Its lengths must follow
+* those in cells/flash4.spice.
 xladder vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp vss ladder16
 + l1=0.79 l2=0.5 l3=0.57 l4=0.67 l5=0.775 l6=0.865 l7=0.91 l8=0.915
 vground vss 0 0

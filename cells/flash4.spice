@@ -4,6 +4,7 @@
 * Segments of 100 to 123 ohm against the comparators' kickback. Their lengths move each tap
 * outward by half the pull toward mid-scale that the flash bench measured inside the converter,
 * taken midway between the corners (doc/flash.md), so the static thresholds lead the pull.
+* python3 -m bauvik.ladder computes them from the flash bench's logs at tt, ss and ff.
 xladder vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp vss ladder16
 + l1=0.79 l2=0.5 l3=0.57 l4=0.67 l5=0.775 l6=0.865 l7=0.91 l8=0.915
 

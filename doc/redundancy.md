@@ -72,7 +72,8 @@ the budget.
   outward by half of that pull, taken midway between the corners. Two rounds of measurement and
   correction brought the largest error to 5.4 mV (tt), 2.8 mV (ss) and 4.0 mV (ff). A third round
   would gain little, because the pull differs between corners by about 9 mV at the end
-  comparators. The segments are 0.5 to 0.915 um long at w 5.73 um, about 100 to 125 ohm.
+  comparators. `python3 -m bauvik.ladder` computes each round's lengths from the
+  flash bench's run logs. The segments are 0.5 to 0.915 um long at w 5.73 um, about 100 to 125 ohm.
 - A1's first-pair load is 12 units instead of 13, which lowers the stage-1 gain from 7.30 to 7.70
   to 6.82 to 7.09 (extracted core) and adds about 7 mV of room. The row residue_gain keeps at least
   4.9% to its lower limit of 6.5.
