@@ -1,7 +1,7 @@
 .subckt flash4 inp inn vrefp vrefn clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 vddd vss params: win=4 lin=1
 
 * LADDER
-* Segments of 100 to 123 ohm against the comparators' kickback. Their lengths move each tap
+* Segments of 100 to 125 ohm against the comparators' kickback. Their lengths move each tap
 * outward by half the pull toward mid-scale that the flash bench measured inside the converter,
 * taken midway between the corners (doc/flash.md), so the static thresholds lead the pull.
 * python3 -m bauvik.ladder computes them from the flash bench's logs at tt, ss and ff.
