@@ -86,6 +86,36 @@ and ff. Flash 2 stays within 5.3 mV at every corner. Its end thresholds move out
 inward at ff, although A1's output common mode is low at both, so the common mode is not its only
 term. The note Flash thresholds outside the redundancy budget has the causes.
 
+## With the pre-distorted ladder
+
+Flash 1's ladder is now pre-distorted by the pull above (doc/redundancy.md, section What changed),
+and the ladders of flashes 2 and 3 have 410 ohm segments. Errors in mV from the second round of
+signoff sim of bench flash at each corner (2026-12-20, runs ending at 20:24 UTC, schematic with the
+extracted stage-1 core):
+
+| Comparator | Flash 1, tt | Flash 1, ss | Flash 1, ff | Flash 2, tt | Flash 2, ss | Flash 2, ff |
+|---|---|---|---|---|---|---|
+| 1 | -5.38 | 2.62 | 3.62 | 1.16 | -3.82 | 4.02 |
+| 2 | -3.75 | 2.00 | 2.50 | 0.07 | -3.99 | 3.48 |
+| 3 | -3.12 | 2.12 | 0.12 | -0.44 | -4.06 | 2.39 |
+| 4 | -3.00 | 2.25 | -1.75 | -0.85 | -4.40 | 1.79 |
+| 5 | -2.62 | 2.38 | -2.88 | -1.43 | -4.28 | 1.21 |
+| 6 | -1.75 | 2.00 | -2.50 | -1.60 | -3.84 | 0.74 |
+| 7 | -0.88 | 0.62 | -1.12 | -1.38 | -2.91 | 0.57 |
+| 8 | -0.12 | -0.62 | 0.12 | -0.10 | 0.11 | -0.08 |
+| 9 | 0.75 | -0.75 | 1.00 | 1.29 | 3.09 | -0.13 |
+| 10 | 1.62 | -1.88 | 2.12 | 1.56 | 3.96 | -0.75 |
+| 11 | 2.50 | -2.25 | 2.50 | 1.49 | 4.34 | -1.30 |
+| 12 | 2.88 | -2.62 | 1.62 | 0.91 | 4.54 | -1.88 |
+| 13 | 3.00 | -2.50 | -0.25 | 0.51 | 4.19 | -2.62 |
+| 14 | 3.62 | -2.38 | -2.62 | -0.53 | 3.89 | -3.43 |
+| 15 | 5.25 | -2.75 | -4.00 | -1.31 | 3.42 | -4.19 |
+
+The largest errors are 5.38, 2.75 and 4.00 mV for flash 1 and 1.60, 4.54 and 4.19 mV for flash 2
+at tt, ss and ff. The rows flash1_threshold_error (at most 7 mV) and flash2_threshold_error (at
+most 6 mV) hold them, with limits from the redundancy budget. The crossed corners are in
+doc/corners.md.
+
 ## Repeatability
 
 Two runs at tt with a plain bisection (18:25 UTC, on the circuits as they stood then, with the
