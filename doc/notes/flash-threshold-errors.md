@@ -33,6 +33,14 @@ spread between corners is about 9 mV at the end comparators, so a third round wo
 The pull depends on the corner more than the three locked corners show: at ff, -40 C, 1.9 V it is
 25 mV, at sf, -40 C and at ff with high resistors 13.75 mV (doc/corners.md).
 
+A copy of the tt deck of the flash bench from the clean-clone CI run (2026-12-20), cut to 30
+cycles and rerun by hand with the taps, inputs and comparator 1's latch nodes written, shows the
+same mechanism with the pre-distorted ladder: at the strobe tap 8 dips by 200 mV and tap 1 by 40
+mV, comparator 1's reference difference is back within 2 mV of its static value when the
+precharge lets go, and it moves by about 12 mV for 0.2 ns while the latch nodes fall. The static
+difference of taps 1 and 15 now sits at -516.2 mV, and the comparator trips with the input 5 to 6
+mV below it, the -5.4 mV that the bench reports at tt.
+
 ## Flash 2
 
 In the first run of the bench (tt, 2026-12-20 at 18:10 UTC, with the unit switches and the stage-2
