@@ -1,0 +1,474 @@
+"""Parameters of the real-number model from the corner's block runs, and the model's own bench.
+
+Run as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, simulates the block runs
+in $SIGNOFF_DIR, writes model.params there, runs the SystemVerilog model in Icarus on a
+calibration record and a near-Nyquist test record, and prints the corrected SNDR and SFDR.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bauvik.calibration import correct, fit, ideal_coefficients
+from bauvik.capture import PERIOD, SAMPLE_INSTANT, CaptureError, capture, read_table
+from bauvik.noise import BOLTZMANN, NoiseError, sampling_units
+from bauvik.records import read_record
+from bauvik.sine import sfdr_db, sndr_db
+
+ROOT = Path(__file__).resolve().parent.parent
+COMPARATORS = 15
+STEP = 0.075  # V, flash and DAC step at the nominal references
+SLOPE = 0.0188  # V/ns, full-scale sine at 5 MHz through zero
+
+# A1 is read as stage 2 samples it and A2 as flash 3 strobes, on the chain run's 2 ns grid
+A1_READ = 50e-9
+A2_READ = 100e-9
+
+# Records of the model bench
+CALIBRATION = {"samples": 4096, "cycles": 223, "amplitude": 0.5766}  # -0.35 dBFS
+TEST = {"samples": 4096, "cycles": 2039, "amplitude": 0.5348}  # -1 dBFS, 4.98 MHz
+
+# Offset sigma of the preamplified comparator at taps 1, 8 and 15, 30 samples each, from the
+# comparator bench's rows comparator_offset_tap1, _tap8 and comparator_offset (signoff run
+# signoff/bauvik.toml on the schematic, 2026-12-20). Flashes 2 and 3 draw their mismatch
+# offsets from these; flash 1's offsets are simulated in its block run.
+PRELATCH_SIGMA_MV = {
+    "tt": (4.970, 5.197, 8.450),
+    "ss": (5.190, 5.625, 8.830),
+    "ff": (4.875, 5.003, 8.269),
+}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# LEVEL PLAN OF THE CHAIN RUN
+
+@dataclass(frozen=True)
+class Level:
+    kind: str  # warm, centre, gain, end or ramp
+    volts: float  # differential input at the sampling instant
+    slope: float = 0.0  # V/ns through the sampling instant, ramps only
+
+
+def dac_plan():
+    """Warm-up, the centre of every stage-1 code and two more points in code 8."""
+    plan = [Level("warm", 0.0), Level("warm", 0.3), Level("warm", -0.3)]
+    plan += [Level("centre", (2 * code - 15) * STEP / 2) for code in range(16)]
+    return plan + [Level("gain", 0.0125), Level("gain", 0.0625)]
+
+
+def level_plan():
+    """The DAC plan, then the end codes beyond full scale for the cubic term, and two ramps
+    through the sampling instant for the sampler's delay."""
+    plan = dac_plan()
+    plan += [Level("end", volts) for volts in (-0.62, -0.64, 0.62, 0.64)]
+    plan += [Level("ramp", -0.1875, SLOPE), Level("ramp", 0.1875, -SLOPE)]
+    return plan
+
+
+def sample_ns(index):
+    return 1e9 * (SAMPLE_INSTANT + index * PERIOD)
+
+
+def input_sources(plan):
+    """PWL input sources behind 50 ohm; each level is set in the previous amplify phase."""
+    points = [(0.0, plan[0].volts)]
+    for index, level in enumerate(plan):
+        instant = sample_ns(index)
+        if level.slope:
+            start = level.volts - 5 * level.slope
+            points += [(instant - 29, points[-1][1]), (instant - 28, start),
+                       (instant - 5, start), (instant + 5, level.volts + 5 * level.slope)]
+        elif index:
+            points += [(instant - 29, points[-1][1]), (instant - 28, level.volts)]
+    lines = []
+    for name, sign in (("inp", 1), ("inn", -1)):
+        pairs = " ".join(f"{time:.3f}n {0.9 + sign * volts / 2:.6f}" for time, volts in points)
+        lines.append(f"v{name} {name}_src 0 pwl({pairs})")
+        lines.append(f"r{name} {name}_src {name} 50")
+    return "\n".join(lines) + "\n"
+
+
+# DECKS
+
+def include_paths(text, folder):
+    """A deck's relative .include lines resolved against its own folder."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {(folder / words[1]).resolve()}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name, text, timeout=3600):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise ModelError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+    return result.stdout
+
+
+def printed(text, names):
+    """Values that a deck printed as 'name = number', each exactly once."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise ModelError(f"{match.group(1)} printed twice")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"ngspice printed {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError("the block run did not print " + ", ".join(missing))
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise ModelError("non-finite " + ", ".join(bad))
+    return values
+
+
+def unit_size(netlist, cell):
+    units = sampling_units(netlist, cell, "tp") + sampling_units(netlist, cell, "tn")
+    if len(set(units)) != 1:
+        raise ModelError(f"{cell}: the array is not built from one unit size")
+    return units[0], len(units) // 2
+
+
+def chain_deck(header, netlist, plan):
+    (unit1, count1), (unit2, count2) = unit_size(netlist, "s1_core"), unit_size(netlist, "s2_array")
+    if count1 != 16 or count2 != 16:
+        raise ModelError(f"arrays hold {count1} and {count2} units a side, not 16")
+    stop = sample_ns(len(plan)) + 100
+    body = include_paths((ROOT / "benches" / "model_chain.spice").read_text(), ROOT / "benches")
+    return "\n".join([
+        "Bauvik model block run: the chain at set input levels",
+        header.rstrip(),
+        netlist.rstrip(),
+        f".param unitw1={unit1[0]} unitl1={unit1[1]} unitw2={unit2[0]} unitl2={unit2[1]}",
+        input_sources(plan).rstrip(),
+        f".tran 2n {stop:.1f}n",
+        body,
+    ])
+
+
+def flash1_deck(header, netlist):
+    path = ROOT / "benches" / "model_flash1.sp"
+    lines = path.read_text().splitlines()
+    return "\n".join([lines[0], header.rstrip(), netlist.rstrip(),
+                      include_paths("\n".join(lines[1:]), path.parent)])
+
+
+# FITS
+
+def value_at(table, column, instant):
+    time = table["time"]
+    index = int(np.argmin(np.abs(time - instant)))
+    if abs(time[index] - instant) > 1e-12:
+        raise ModelError(f"no table point at {instant * 1e9:.2f} ns")
+    return float(table[column][index])
+
+
+def solve_cubic(output, gain, cubic):
+    """Residue r with gain r + cubic r^3 = output, by Newton from the linear guess."""
+    residue = output / gain
+    for _ in range(50):
+        slope = gain + 3 * cubic * residue**2
+        step = (gain * residue + cubic * residue**3 - output) / slope
+        residue -= step
+        if abs(step) < 1e-12:
+            return residue
+    raise ModelError(f"no residue for output {output:.4f} V")
+
+
+def fit_stage1(levels, codes, outputs):
+    """Gain, cubic term and the 16 DAC levels (V, input referred) from y = g r + c r^3,
+    r = x - D[B], by Gauss-Newton."""
+    levels, codes, outputs = map(np.asarray, (levels, codes, outputs))
+    present = sorted(set(codes.tolist()))
+    if present != list(range(16)):
+        raise ModelError(f"stage-1 codes seen in the chain run: {present}, all 16 are needed")
+    gain, cubic = 7.0, 0.0
+    dac = np.array([levels[codes == code].mean() for code in range(16)])
+    for _ in range(30):
+        residue = levels - dac[codes]
+        error = gain * residue + cubic * residue**3 - outputs
+        jacobian = np.zeros((levels.size, 18))
+        jacobian[:, 0] = residue
+        jacobian[:, 1] = residue**3
+        jacobian[np.arange(levels.size), 2 + codes] = -(gain + 3 * cubic * residue**2)
+        step = np.linalg.lstsq(jacobian, -error, rcond=None)[0]
+        gain, cubic, dac = gain + step[0], cubic + step[1], dac + step[2:]
+        if np.max(np.abs(step)) < 1e-10:
+            break
+    else:
+        raise ModelError("stage-1 fit did not converge")
+    return gain, cubic, dac
+
+
+def fit_stage2(inputs, codes, outputs, units):
+    """Gain, cubic term and output offset of A2 from y = g r + c r^3 + o, r = v1 - D2[B2]."""
+    inputs, codes, outputs = map(np.asarray, (inputs, codes, outputs))
+    residue = inputs - dac_levels(units, 0.0)[codes]
+    design = np.column_stack([residue, residue**3, np.ones_like(residue)])
+    (gain, cubic, offset), _, rank, _ = np.linalg.lstsq(design, outputs, rcond=None)
+    if rank < 3:
+        raise ModelError("stage-2 fit is singular")
+    return gain, cubic, offset
+
+
+def dac_levels(units, offset):
+    """D(B) = offset + sum of units 1..B less units B+1..15, for B = 0..15."""
+    units = np.asarray(units, dtype=float)
+    return np.array([offset + units[:code].sum() - units[code:].sum() for code in range(16)])
+
+
+def unit_weights(levels):
+    """Units and offset that reproduce 16 DAC levels exactly."""
+    levels = np.asarray(levels, dtype=float)
+    units = (levels[1:] - levels[:-1]) / 2
+    return units, float(levels[0] + units.sum())
+
+
+def flash_thresholds(span, cm_error, sigmas, draws):
+    """Thresholds of a preamplified flash at the next stage: ideal taps, the outer two moved by
+    twice the common-mode error toward mid-scale, and the drawn mismatch offsets (V)."""
+    thresholds = (np.arange(1, COMPARATORS + 1) - 8) * span / 8
+    thresholds[0] += 2 * cm_error
+    thresholds[-1] -= 2 * cm_error
+    return thresholds + np.asarray(sigmas) * np.asarray(draws)
+
+
+def tap_sigmas(corner_process):
+    try:
+        tap1, tap8, tap15 = PRELATCH_SIGMA_MV[corner_process]
+    except KeyError:
+        raise ModelError(f"no comparator sigma for process {corner_process!r}") from None
+    taps = np.arange(1, COMPARATORS + 1)
+    return 1e-3 * np.interp(taps, [1, 8, 15], [tap1, tap8, tap15])
+
+
+# BLOCK RUNS
+
+@dataclass
+class Parameters:
+    values: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+
+    def write(self, path):
+        lines = [f"# written by python3 -m bauvik.model from the block runs in {Path(path).parent}"]
+        for name, value in self.values.items():
+            if np.ndim(value):
+                lines.append(name + " " + " ".join(f"{item:.6g}" for item in value))
+            else:
+                lines.append(f"{name} {value:.6g}")
+        Path(path).write_text("\n".join(lines) + "\n")
+
+
+def mismatch_sample(header):
+    first = header.splitlines()[0] if header else ""
+    match = re.search(r"\bsample\s+(\d+)", first)
+    return int(match.group(1)) if match else 0
+
+
+@dataclass
+class Chain:
+    counts: np.ndarray
+    a1: list
+    a1_cm: list
+    top: list
+    a2: list
+    a2_cm: list
+    span: float
+    unit1_ff: float
+    unit2_ff: float
+
+
+def chain_run(folder, header, netlist, vdd, plan):
+    """The whole converter at the plan's input levels, read at each sample's instants."""
+    text = run_ngspice(folder, "chain", chain_deck(header, netlist, plan))
+    capacitance = printed(text, ["cunit1_ff", "cunit2_ff"])
+    table = read_table(folder / "chain.txt")
+    counts, unsteady = capture(table, vdd, 0, len(plan))
+    if unsteady:
+        raise ModelError(f"{unsteady} code bits of the chain run were not steady in their windows")
+
+    def read(column, delay):
+        return [value_at(table, column, SAMPLE_INSTANT + n * PERIOD + delay) for n in range(len(plan))]
+
+    return Chain(
+        counts=counts,
+        a1=read("a1d", A1_READ),
+        a1_cm=read("a1c", A1_READ),
+        top=read("topd", A1_READ),
+        a2=read("a2d", A2_READ),
+        a2_cm=read("a2c", A2_READ),
+        span=float(np.mean(table["span"][table["time"] > 100e-9])),
+        unit1_ff=capacitance["cunit1_ff"],
+        unit2_ff=capacitance["cunit2_ff"],
+    )
+
+
+def extract(environment):
+    folder = Path(environment["SIGNOFF_DIR"])
+    header = Path(environment["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(environment["SIGNOFF_VDD"])
+    temperature = float(environment["SIGNOFF_TEMP"])
+    process = environment["SIGNOFF_PROCESS"]
+    sample = mismatch_sample(header)
+
+    # FLASH 1 IN ITS CLOCKED STAGE
+    text = run_ngspice(folder, "flash1", flash1_deck(header, netlist))
+    names = [f"flash1_threshold{k}_mv" for k in range(1, COMPARATORS + 1)] + ["flash1_instant_ns"]
+    flash1 = printed(text, names)
+
+    # CHAIN AT SET LEVELS
+    plan = level_plan()
+    chain = chain_run(folder, header, netlist, vdd, plan)
+    counts, a1, top, a2, span = chain.counts, chain.a1, chain.top, chain.a2, chain.span
+    static = [n for n, level in enumerate(plan) if level.kind in ("centre", "gain", "end")]
+    gain1, cubic1, dac1 = fit_stage1([plan[n].volts for n in static], counts[static, 0], [a1[n] for n in static])
+    units1, offset1 = unit_weights(dac1)
+
+    # sampler delay from the two ramps, each against the static DAC level of its code
+    delays = []
+    for n, level in enumerate(plan):
+        if level.kind == "ramp":
+            held = dac1[counts[n, 0]] + solve_cubic(a1[n], gain1, cubic1)
+            delays.append((held - level.volts) / level.slope)
+    gain_points = [n for n, level in enumerate(plan) if level.kind == "gain"]
+    first, second = gain_points
+    alpha = abs((top[second] - top[first]) / (plan[second].volts - plan[first].volts))
+
+    # stage 2 from the netlist's units, A2 from every steady sample
+    units2_c = [w * l for w, l in sampling_units(netlist, "s2_array", "tp")]
+    units2 = span * np.array(units2_c[:COMPARATORS]) / sum(units2_c)
+    used = [n for n, level in enumerate(plan) if level.kind != "warm"]
+    gain2, cubic2, offset2 = fit_stage2([a1[n] for n in used], counts[used, 1], [a2[n] for n in used], units2)
+    cm1 = float(np.mean([chain.a1_cm[n] for n in used]))
+    cm2 = float(np.mean([chain.a2_cm[n] for n in used]))
+
+    # mismatch offsets of flashes 2 and 3, drawn with the sample's seed
+    sigmas = tap_sigmas(process)
+    if sample:
+        draws = np.random.default_rng(1000 + sample).standard_normal((2, COMPARATORS))
+    else:
+        draws = np.zeros((2, COMPARATORS))
+
+    # kT/C of the sampled capacitances, stage 2's alpha taken as stage 1's
+    kelvin = temperature + 273.15
+    noise1 = math.sqrt(2 * BOLTZMANN * kelvin / (alpha * 16e-15 * chain.unit1_ff))
+    noise2 = math.sqrt(2 * BOLTZMANN * kelvin / (alpha * 16e-15 * chain.unit2_ff))
+
+    parameters = Parameters()
+    parameters.values = {
+        "sampler_delay_ns": float(np.mean(delays)),
+        "flash1_instant_ns": flash1["flash1_instant_ns"],
+        "flash1_thresholds_mv": [flash1[f"flash1_threshold{k}_mv"] for k in range(1, COMPARATORS + 1)],
+        "stage1_dac_offset_mv": 1e3 * offset1,
+        "stage1_units_mv": 1e3 * units1,
+        "a1_gain": gain1,
+        "a1_cubic": cubic1,
+        "a1_offset_mv": 0.0,
+        "flash2_thresholds_mv": 1e3 * flash_thresholds(span, cm1, sigmas, draws[0]),
+        "stage2_dac_offset_mv": 0.0,
+        "stage2_units_mv": 1e3 * units2,
+        "a2_gain": gain2,
+        "a2_cubic": cubic2,
+        "a2_offset_mv": 1e3 * offset2,
+        "flash3_thresholds_mv": 1e3 * flash_thresholds(span, cm2, sigmas, draws[1]),
+        "noise1_uv": 1e6 * noise1,
+        "noise2_uv": 1e6 * noise2,
+    }
+    parameters.figures = {
+        "a1_gain": gain1,
+        "a1_cubic": cubic1,
+        "a2_gain": gain2,
+        "a2_cubic": cubic2,
+        "alpha": alpha,
+        "sampler_delay_ns": float(np.mean(delays)),
+        "sampler_delay_spread_ns": float(abs(delays[0] - delays[1])),
+        "flash1_instant_ns": flash1["flash1_instant_ns"],
+        "a1_cm_mv": 1e3 * cm1,
+        "a2_cm_mv": 1e3 * cm2,
+        "span_mv": 1e3 * span,
+        "mismatch_sample": sample,
+    }
+    return parameters
+
+
+# MODEL RUNS IN ICARUS
+
+def build_model(folder):
+    binary = Path(folder) / "model.vvp"
+    sources = [str(ROOT / "model" / "bauvik_model.sv"), str(ROOT / "model" / "model_top.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog failed: " + (result.stdout + result.stderr).strip())
+    return binary
+
+
+def run_model(binary, params, record, samples, cycles, amplitude, seed, noise=True):
+    arguments = ["vvp", "-n", str(binary), f"+params={params}", f"+record={record}", f"+samples={samples}",
+                 f"+cycles={cycles}", f"+amplitude={amplitude}", f"+seed={seed}", f"+noise={int(noise)}"]
+    result = subprocess.run(arguments, capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", output):
+        raise ModelError("the model run failed: " + output.strip())
+    return read_record(record)
+
+
+def calibrate(folder, binary, params, seed):
+    record = run_model(binary, params, Path(folder) / "model_calibration.rec", seed=2 * seed + 1, **CALIBRATION)
+    return fit(record)
+
+
+def model_bench(folder, binary, params, seed):
+    coefficients = calibrate(folder, binary, params, seed)
+    test = run_model(binary, params, Path(folder) / "model_test.rec", seed=2 * seed + 2, **TEST)
+    corrected = correct(test, coefficients)
+    raw = correct(test, ideal_coefficients())
+    return coefficients, {
+        "sndr_db": sndr_db(corrected, test.cycles),
+        "sfdr_db": sfdr_db(corrected, test.cycles),
+        "raw_sndr_db": sndr_db(raw, test.cycles),
+        "raw_sfdr_db": sfdr_db(raw, test.cycles),
+        "w2": coefficients.w2,
+        "lut15": float(coefficients.lut[15]),
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        parameters = extract(os.environ)
+        params = folder / "model.params"
+        parameters.write(params)
+        binary = build_model(folder)
+        _, results = model_bench(folder, binary, params, parameters.figures["mismatch_sample"])
+    except (KeyError, OSError, ValueError, CaptureError, NoiseError, ModelError, subprocess.TimeoutExpired) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    print("Model figures: SystemVerilog model in Icarus with parameters from this corner's block runs.")
+    for name, value in {**parameters.figures, **results}.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
