@@ -8,7 +8,7 @@ WHOLE_RUNS := whole-ss whole-ff whole-mismatch-tt whole-mismatch-ss
 # Benches call python3 -m bauvik..., so the environment's python3 comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all whole plots test pytest signoff pending layout crossed \
+.PHONY: all whole model converter datapath flow plots datasheet-plots test pytest signoff pending layout crossed \
 	whole-corners whole-mismatch $(WHOLE_RUNS) clean
 
 all: test
@@ -27,6 +27,21 @@ layout:
 # Whole converter at typical: prints corrected SNDR and peak error
 whole: $(VENV)/ready layout
 	signoff sim signoff/bauvik.toml whole --corner $(MAIN_CORNER)
+
+# The model at typical with two mismatch samples, the fewest that signoff sim takes, and the
+# converter bench at typical
+model: $(VENV)/ready layout
+	signoff sim signoff/bauvik.toml model --corner $(MAIN_CORNER) --samples 2
+
+converter: $(VENV)/ready layout
+	signoff sim signoff/bauvik.toml converter --corner $(MAIN_CORNER)
+
+# The datapath's Icarus testbench, and the datapath through the OpenROAD flow
+datapath: $(VENV)/ready
+	signoff sim signoff/bauvik.toml datapath --corner $(MAIN_CORNER)
+
+flow:
+	signoff sim signoff/bauvik.toml flow --corner $(MAIN_CORNER)
 
 test: $(VENV)/ready layout pytest signoff pending
 
@@ -49,6 +64,16 @@ WHOLE_RUN := build/signoff/bauvik.sim.whole/spec/whole/$(MAIN_CORNER)
 plots: $(VENV)/ready
 	$(VENV)/bin/pip install -q -e ".[plots]"
 	$(PYTHON) -m bauvik.plots $(WHOLE_RUN) doc/plots --label "(signoff sim whole, tt, extracted stage-1 core)"
+
+# Datasheet plots of the model and converter benches from the last signoff run (needs matplotlib).
+# Writes doc/plots/model_spectrum.png, s1_residue.png and sndr_corners.png.
+SIGNOFF_RUN := build/signoff/bauvik
+MODEL_RUN := $(SIGNOFF_RUN)/spec/model/$(MAIN_CORNER)_sample_1
+datasheet-plots: $(VENV)/ready
+	$(VENV)/bin/pip install -q -e ".[plots]"
+	$(PYTHON) -m bauvik.datasheet_plots spectrum $(MODEL_RUN) doc/plots --label "(signoff run, 2026-12-20)"
+	$(PYTHON) -m bauvik.datasheet_plots residue $(MODEL_RUN) doc/plots --label "(signoff run, 2026-12-20)"
+	$(PYTHON) -m bauvik.datasheet_plots corners $(SIGNOFF_RUN) doc/plots --label "(2026-12-20)"
 
 # LONGER SWEEPS
 # Each is longer than CI holds. Their results, failures too, are recorded in doc/corners.md.

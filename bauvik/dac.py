@@ -9,18 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from bauvik import model
 from bauvik.capture import CaptureError
 from bauvik.noise import NoiseError
-
-
-def unit_error_mv(units):
-    """Largest distance of a unit weight from the mean unit, mV, with its sign."""
-    units = np.asarray(units, dtype=float)
-    deviation = units - units.mean()
-    return 1e3 * float(deviation[np.argmax(np.abs(deviation))])
 
 
 def run(environment):
@@ -33,7 +24,7 @@ def run(environment):
     gain, cubic, levels = model.fit_stage1([plan[n].volts for n in static], chain.counts[static, 0],
                                            [chain.a1[n] for n in static])
     units, _ = model.unit_weights(levels)
-    figures = {"unit_error_mv": unit_error_mv(units), "gain": gain, "mean_unit_mv": 1e3 * float(units.mean())}
+    figures = {"unit_error_mv": model.unit_error_mv(units), "gain": gain, "mean_unit_mv": 1e3 * float(units.mean())}
     figures.update({f"unit{k}_mv": 1e3 * value for k, value in enumerate(units, start=1)})
     return figures
 

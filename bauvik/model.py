@@ -244,6 +244,13 @@ def unit_weights(levels):
     return units, float(levels[0] + units.sum())
 
 
+def unit_error_mv(units):
+    """Largest distance of a unit weight from the mean unit, mV, with its sign."""
+    units = np.asarray(units, dtype=float)
+    deviation = units - units.mean()
+    return 1e3 * float(deviation[np.argmax(np.abs(deviation))])
+
+
 def flash_thresholds(span, cm_error, sigmas, draws):
     """Thresholds of a preamplified flash at the next stage: ideal taps, the outer two moved by
     twice the common-mode error toward mid-scale, and the drawn mismatch offsets (V)."""
@@ -401,6 +408,7 @@ def extract(environment):
         "a2_gain": gain2,
         "a2_cubic": cubic2,
         "alpha": alpha,
+        "unit_error_mv": unit_error_mv(units1),
         "sampler_delay_ns": float(np.mean(delays)),
         "sampler_delay_spread_ns": float(abs(delays[0] - delays[1])),
         "flash1_instant_ns": flash1["flash1_instant_ns"],

@@ -249,7 +249,7 @@ def test_agreement_refuses_unequal_records():
 # DAC UNITS
 
 def test_unit_error_keeps_its_sign():
-    from bauvik.dac import unit_error_mv
+    from bauvik.model import unit_error_mv
     assert unit_error_mv([0.0375] * 14 + [0.0]) == pytest.approx(-35.0)
     assert unit_error_mv([0.0] + [0.0375] * 14) == pytest.approx(-35.0)
     assert unit_error_mv([0.0375] * 7 + [0.0405] + [0.0375] * 7) == pytest.approx(2.8)

@@ -1,0 +1,67 @@
+# Real-number model
+
+The model (model/bauvik_model.sv) repeats the converter's chain sample by sample in Icarus. It
+takes its parameters from block runs of the circuits at the same corner and mismatch sample, which
+`python3 -m bauvik.model` simulates through signoff's header and netlist (the stage-1 core as
+extracted, capacitance only) and writes into a parameter file. The model then converts a
+calibration record and a near-Nyquist test record, and the Python fit of bauvik/calibration.py
+corrects the second with coefficients fitted on the first.
+
+## Equations
+
+Sample n is taken at t_n = 48 ns + n x 100 ns on a coherent sine x(t) (differential, volts at the
+source, before the 50 ohm input resistors).
+
+| Step | Equation |
+|---|---|
+| flash 1 | B1 = number of k with x(t_n + t_f1) > T1_k |
+| stage-1 sampling | v1 = x(t_n + t_s) + n1, n1 drawn from N(0, 2kT / (alpha C1)) |
+| stage-1 sub-DAC | D1(B1) = D1_0 + sum of u1_k over the fired units less the rest (k = 1..15) |
+| A1 at stage 2's sampling instant | y1 = g1 r1 + c1 r1^3, r1 = v1 - D1(B1), held flat beyond the cubic's turning point |
+| flash 2 | B2 = number of k with y1 > T2_k |
+| stage-2 sampling | v2 = y1 + n2, n2 drawn from N(0, 2kT / (alpha C2)) |
+| stage-2 sub-DAC | D2(B2) as stage 1, with the units u2_k |
+| A2 at flash 3's strobe | y2 = g2 r2 + c2 r2^3 + o2, r2 = v2 - D2(B2) |
+| flash 3 | B3 = number of k with y2 > T3_k |
+
+The codes leave the model with the converter's timing (d1 at t_n + 2 ns, d2 at t_n + 52 ns and
+d3 at t_n + 102 ns), so that the datapath's testbench can run on them. A bubble in a flash costs
+one code, as in the datapath, because each flash is counted, not encoded.
+
+## Parameters and the block runs that give them
+
+| Parameter | Block run |
+|---|---|
+| T1_1..T1_15, t_f1 | flash-1 block run (benches/model_flash1.sp): stage 1 behind the 50 ohm sources on the converter's clocks; each threshold is searched inside the clocked stage, one trial a cycle, within +-60 mV of its ideal place, with its neighbours' kickback and its real source; t_f1 from comparator 8 with the input slewing at 18.8 mV/ns through the sampling instant, both directions |
+| g1, c1, D1 (16 levels, so u1_k and D1_0) | chain block run (benches/model_chain.spice): the whole converter at 27 set input levels, with A1 read as stage 2 samples it: the centre of every stage-1 code, two more levels in code 8 and four beyond full scale, fitted together by Gauss-Newton |
+| t_s | the same run, two cycles with the input slewing at 18.8 mV/ns through the sampling instant, against the static DAC level of their codes |
+| alpha | the same run, the top-plate difference over the input step between the two code-8 levels |
+| g2, c2, o2 | the same run, A2's output at flash 3's strobe against A1's output and B2 for every sample, with D2 from the netlist |
+| u2_k | the netlist's stage-2 MIM units, each its share of the reference span at the bench's reference nodes |
+| T2_k, T3_k | the ladder's ideal taps at the measured span; taps 1 and 15 moved toward mid-scale by twice A1's (A2's) output common-mode error at the next strobe, measured in the chain run |
+| C1, C2 | one MIM unit of each array on a 1 V/ns ramp in the chain run, times 16 |
+
+A1's input offset and the sub-DAC's own offset are one parameter, D1_0, because the chain run
+sees only their sum. The parameter o1 stays at zero.
+
+## Mismatch
+
+A mismatch sample changes every block run, since signoff's header for that sample carries the
+kit's mismatch models. Flash 1's offsets are therefore simulated: its thresholds are searched on
+the sample's own devices. The offsets of flashes 2 and 3 are drawn with the sample's fixed seed
+(NumPy's default generator seeded with 1000 + sample) from the per-tap sigma that the comparator
+bench measured on the preamplified comparator, 30 samples at each corner (rows
+comparator_offset_tap1, comparator_offset_tap8 and comparator_offset of the run named in the
+README's results), interpolated linearly between taps 1, 8 and 15. A nominal run draws nothing.
+
+## What the model leaves out
+
+- The systematic threshold errors of flashes 2 and 3 beyond the common-mode shift. The flash bench
+  measured at most 4.4 mV at flash 2; inside the redundancy such an error changes B2 against B3
+  but not the corrected code.
+- The mismatch of the stage-2 units, which the netlist cannot show. A stage-2 unit error reaches
+  the input divided by A1's gain.
+- Comparator noise and the amplifiers' own noise. The kT/C draws are the model's only noise, as
+  the architecture note asks; the noise bench's estimate of the amplifier's share is in the
+  results of the README.
+- The cubic term of A2 comes from residues within about +-40 mV and is a weak estimate.
