@@ -161,7 +161,7 @@ def chain_deck(header, netlist, plan):
         netlist.rstrip(),
         f".param unitw1={unit1[0]} unitl1={unit1[1]} unitw2={unit2[0]} unitl2={unit2[1]}",
         input_sources(plan).rstrip(),
-        f".tran 2n {stop:.1f}n",
+        f".tran 2n {stop:.1f}n 0 10n",
         body,
     ])
 
@@ -193,6 +193,11 @@ def solve_cubic(output, gain, cubic):
         if abs(step) < 1e-12:
             return residue
     raise ModelError(f"no residue for output {output:.4f} V")
+
+
+def compression_pct(output, gain, cubic):
+    """Shortfall of the output against the linear gain at a given output, in percent."""
+    return 100 * (1 - output / (gain * solve_cubic(output, gain, cubic)))
 
 
 def fit_stage1(levels, codes, outputs):
@@ -341,7 +346,7 @@ def extract(environment):
 
     # FLASH 1 IN ITS CLOCKED STAGE
     text = run_ngspice(folder, "flash1", flash1_deck(header, netlist))
-    names = [f"flash1_threshold{k}_mv" for k in range(1, COMPARATORS + 1)] + ["flash1_instant_ns"]
+    names = [f"flash1_threshold{k}_mv" for k in range(1, COMPARATORS + 1)] + ["flash1_instant_ns", "span_mv"]
     flash1 = printed(text, names)
 
     # CHAIN AT SET LEVELS
@@ -370,6 +375,13 @@ def extract(environment):
     cm1 = float(np.mean([chain.a1_cm[n] for n in used]))
     cm2 = float(np.mean([chain.a2_cm[n] for n in used]))
 
+    # Flash 1's errors against its own bench's span are placed on the converter's span, because
+    # the flash-1 run lacks the other ladders and sub-DACs that load the references.
+    taps = (np.arange(1, COMPARATORS + 1) - 8) / 8
+    errors1 = np.array([flash1[f"flash1_threshold{k}_mv"] for k in range(1, COMPARATORS + 1)])
+    errors1 = 1e-3 * errors1 - taps * 1e-3 * flash1["span_mv"]
+    thresholds1 = taps * span + errors1
+
     # mismatch offsets of flashes 2 and 3, drawn with the sample's seed
     sigmas = tap_sigmas(process)
     if sample:
@@ -386,7 +398,7 @@ def extract(environment):
     parameters.values = {
         "sampler_delay_ns": float(np.mean(delays)),
         "flash1_instant_ns": flash1["flash1_instant_ns"],
-        "flash1_thresholds_mv": [flash1[f"flash1_threshold{k}_mv"] for k in range(1, COMPARATORS + 1)],
+        "flash1_thresholds_mv": 1e3 * thresholds1,
         "stage1_dac_offset_mv": 1e3 * offset1,
         "stage1_units_mv": 1e3 * units1,
         "a1_gain": gain1,
@@ -408,10 +420,12 @@ def extract(environment):
         "a2_gain": gain2,
         "a2_cubic": cubic2,
         "alpha": alpha,
+        "a1_compression_pct": compression_pct(0.3, gain1, cubic1),
         "unit_error_mv": unit_error_mv(units1),
         "sampler_delay_ns": float(np.mean(delays)),
         "sampler_delay_spread_ns": float(abs(delays[0] - delays[1])),
         "flash1_instant_ns": flash1["flash1_instant_ns"],
+        "flash1_error_mv": 1e3 * float(np.max(np.abs(errors1))),
         "a1_cm_mv": 1e3 * cm1,
         "a2_cm_mv": 1e3 * cm2,
         "span_mv": 1e3 * span,

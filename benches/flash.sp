@@ -1,59 +1,23 @@
-Bauvik flash thresholds inside the clocked converter: flash 1 at the input, flash 2 behind A1
+Bauvik flash-2 thresholds inside the clocked converter, behind A1
 
 * PLAN
-* Two chains run side by side on the converter's clocks at 10 MS/s, each with its own clock
-* buffer and bias cell, as in the converter. Chain a is stage 1 behind the 50 ohm input sources,
-* so flash 1 sees the sampler's bootstraps and unit switches and the kickback of its 15
-* comparators. Chain b drives s1_core through its own bootstraps and unit switches with the code
-* held at 8, so A1 sees the real switch-over at the start of each amplify phase and runs at its
-* real output common mode, and stage 2 with flash 2 sits on A1's outputs.
+* The chain runs on the converter's clocks at 10 MS/s with its own clock buffer and bias cell. It
+* drives s1_core through its own bootstraps and unit switches with the code held at 8, so A1 sees
+* the real switch-over at the start of each amplify phase and runs at its real output common
+* mode, and stage 2 with flash 2 sits on A1's outputs. Flash 1's thresholds are searched in the
+* model's flash-1 block run, which the converter bench runs at every corner.
 *
-* Every cycle is one trial for each flash: the level is set in the track phase, flash 1 strobes
-* at 48 ns and flash 2 at 98 ns, and both decisions are read at 99.7 ns while the transient is
-* paused. Flash 1's threshold is taken at its source level, flash 2's at A1's output difference
-* when stage 2 samples, just ahead of flash 2's strobe. The error of comparator k is its
+* Every cycle is one trial: the level is set in the track phase, flash 2 strobes at 98 ns and its
+* decision is read at 99.7 ns while the transient is paused. The threshold is taken at A1's
+* output difference when stage 2 samples, just ahead of flash 2's strobe. The error of comparator k is its
 * threshold less (k - 8)/8 of the reference span at the bench's vrefp and vrefn nodes, so the
 * static drop of the references, which scales the sub-DAC by the same amount, is not counted.
 
 .include supplies.spice
 .include clocks.spice
-.include ../assembly/stage1.spice
 .include ../assembly/stage2.spice
 
-* CHAIN A: STAGE 1 AND FLASH 1
-rp1_a p1_src p1_a 100
-rp1e_a p1e_src p1e_a 100
-rp2_a p2_src p2_a 100
-rp2e_a p2e_src p2e_a 100
-xclock_a p1_a p1e_a p2_a p2e_a ph1_a ph1b_a ph2_a ph2b_a top1_a top2_a stb1_a stb2_a stb3_a vddd 0 clock_buf
-xbias_a pbias_a nbias_a vdda 0 cgm_bias
-vinp_a inp_a_src 0 pulse(0.9 0.9 1 0.2n 0.2n 1 2)
-vinn_a inn_a_src 0 pulse(0.9 0.9 1 0.2n 0.2n 1 2)
-rinp_a inp_a_src inp_a 50
-rinn_a inn_a_src inn_a 50
-xs1 inp_a inn_a a1p_a a1n_a q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 q1_8 q1_9 q1_10 q1_11 q1_12 q1_13 q1_14 q1_15
-+ vrefp vrefn vcm vcmt ph1_a ph1b_a ph2_a ph2b_a top1_a stb1_a pbias_a nbias_a cm_a cm_a vdda vddd 0 stage1
-ca1p_a a1p_a 0 0.6p $ estimate: stage 2 and flash 2 on A1, which nothing here reads
-ca1n_a a1n_a 0 0.6p $ estimate: stage 2 and flash 2 on A1, which nothing here reads
-
-* FLASH 1 CAPTURE LOADS
-cq1_1 q1_1 0 5f
-cq1_2 q1_2 0 5f
-cq1_3 q1_3 0 5f
-cq1_4 q1_4 0 5f
-cq1_5 q1_5 0 5f
-cq1_6 q1_6 0 5f
-cq1_7 q1_7 0 5f
-cq1_8 q1_8 0 5f
-cq1_9 q1_9 0 5f
-cq1_10 q1_10 0 5f
-cq1_11 q1_11 0 5f
-cq1_12 q1_12 0 5f
-cq1_13 q1_13 0 5f
-cq1_14 q1_14 0 5f
-cq1_15 q1_15 0 5f
-
-* CHAIN B: A1 AT CODE 8, STAGE 2 AND FLASH 2
+* A1 AT CODE 8, STAGE 2 AND FLASH 2
 xclock_b p1 p1e p2 p2e ph1 ph1b ph2 ph2b top1 top2 stb1 stb2 stb3 vddd 0 clock_buf
 xbias_b pbias nbias vdda 0 cgm_bias
 vinp_b inp_b_src 0 pulse(0.9 0.9 1 0.2n 0.2n 1 2)
@@ -132,20 +96,19 @@ set failed = 0
 
 save v(vddd) v(vrefp) v(vrefn) v(vcm) v(a1p) v(a1n) v(top2)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(q1_{$k}) v(xs1.db{$k}) v(xs1.xflash.x{$k}.xp) v(xs1.xflash.x{$k}.xn)
   save v(q2_{$k}) v(xs2.db{$k}) v(xs2.xflash.x{$k}.xp) v(xs2.xflash.x{$k}.xn)
 end
 
 * SCHEDULE
 * Cycles 0 to 3 let the bias and A1's common-mode loop settle, and cycles 4 and 5 put A1's
-* output near +-450 mV to map the chain-b input to flash 2's input. The comparators of each
-* flash are then searched in turn, one trial a cycle, inside a window of +-60 mV around the
+* output near +-450 mV to map the chain's input to flash 2's input. The comparators are then
+* searched in turn, one trial a cycle, inside a window of +-60 mV around the
 * ideal threshold. The first trial is at the ideal threshold plus the error found for the
 * previous comparator, or less the error of the mirror comparator 16 - k once it is known.
 * Steps of 2, 4, 8 mV and so on, ending at the window's edge, look for the other decision, and
 * bisection then closes the bracket to 0.5 mV or less. A comparator that keeps one decision at
 * the window's edge or needs more than 14 trials has no threshold, and the run is bounded at
-* 220 cycles. Vectors indexed 1 and 2 hold the search state of flash 1 and flash 2.
+* 220 cycles. The search state sits at index 2 of its vectors, the flash's number.
 let warm = 6
 let limit = 220
 let calibration_high = 0.0375 + 0.057
@@ -163,7 +126,6 @@ let window_lo = vector(3) * 0
 let window_hi = vector(3) * 0
 let done = vector(3) * 0
 let thresholds = vector(32) * 0
-let level1 = 0
 let level2 = calibration_high
 let intercept2 = 0
 let gain2 = 1
@@ -220,18 +182,15 @@ while cycle < limit
 
   * DECISIONS AND BRACKETS
   if cycle >= warm - 1
-    foreach f 1 2
+    foreach f 2
       let k = comparator[$f]
       if (done[$f] = 0) & (trials[$f] > 0)
         let xp = v(xs{$f}.xflash.x{$&k}.xp)[last] / full
         let xn = v(xs{$f}.xflash.x{$&k}.xn)[last] / full
         let qh = v(q{$f}_{$&k})[last] / full
         let qbh = v(xs{$f}.db{$&k})[last] / full
-        let value = level1
-        if $f = 2
-          let value = out
-          let intercept2 = out - gain2 * level2
-        end
+        let value = out
+        let intercept2 = out - gain2 * level2
         if (xp < 0.1) & (xn > 0.9) & (qh > 0.9) & (qbh < 0.1)
           if (lo_set[$f] = 1) & (value <= lo[$f])
             echo flash $f comparator $&k fired below a level where it did not
@@ -338,12 +297,11 @@ while cycle < limit
   end
 
   let cycle = cycle + 1
-  if (done[1] = 1) & (done[2] = 1)
+  if done[2] = 1
     break
   end
 
   * NEXT LEVELS
-  let next1 = 0
   let next2 = calibration_high
   if cycle = warm - 1
     let next2 = calibration_low
@@ -355,27 +313,17 @@ while cycle < limit
     end
   end
   if cycle >= warm
-    if done[1] = 0
-      let next1 = target[1]
-    end
     if done[2] = 0
       let next2 = (target[2] - intercept2) / gain2
     end
   end
   let ramp = cycle * 100n + 2n
-  let old_p1 = 0.9 + level1 / 2
-  let old_n1 = 0.9 - level1 / 2
-  let new_p1 = 0.9 + next1 / 2
-  let new_n1 = 0.9 - next1 / 2
-  alter @vinp_a[pulse] = [ $&old_p1 $&new_p1 $&ramp 0.2n 0.2n 1 2 ]
-  alter @vinn_a[pulse] = [ $&old_n1 $&new_n1 $&ramp 0.2n 0.2n 1 2 ]
   let old_p2 = 0.9 + level2 / 2
   let old_n2 = 0.9 - level2 / 2
   let new_p2 = 0.9 + next2 / 2
   let new_n2 = 0.9 - next2 / 2
   alter @vinp_b[pulse] = [ $&old_p2 $&new_p2 $&ramp 0.2n 0.2n 1 2 ]
   alter @vinn_b[pulse] = [ $&old_n2 $&new_n2 $&ramp 0.2n 0.2n 1 2 ]
-  let level1 = next1
   let level2 = next2
 
   * The old stop condition stays true and must go. delete all also clears the save list, which
@@ -386,24 +334,18 @@ while cycle < limit
   resume
 end
 
-if (done[1] = 0) | (done[2] = 0)
+if done[2] = 0
   echo searches not finished in $&limit cycles
   set failed = 1
 end
 
 * FIGURES
 if $failed = 0
-  let worst1 = 0
   let worst2 = 0
   let k = 1
   while k < 16
-    let error1 = 1000 * (thresholds[k] - (k - 8) / 8 * span)
     let error2 = 1000 * (thresholds[16 + k] - (k - 8) / 8 * span)
-    echo "flash1_comparator{$&k}_mv = $&error1"
     echo "flash2_comparator{$&k}_mv = $&error2"
-    if abs(error1) > worst1
-      let worst1 = abs(error1)
-    end
     if abs(error2) > worst2
       let worst2 = abs(error2)
     end
@@ -411,7 +353,6 @@ if $failed = 0
   end
   let span_mv = 1000 * span
   let a1_cm_mv = 1000 * cm_sum / cm_count
-  echo "flash1_error_mv = $&worst1"
   echo "flash2_error_mv = $&worst2"
   echo "reference_span_mv = $&span_mv"
   echo "a1_cm_mv = $&a1_cm_mv"

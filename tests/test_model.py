@@ -253,3 +253,10 @@ def test_unit_error_keeps_its_sign():
     assert unit_error_mv([0.0375] * 14 + [0.0]) == pytest.approx(-35.0)
     assert unit_error_mv([0.0] + [0.0375] * 14) == pytest.approx(-35.0)
     assert unit_error_mv([0.0375] * 7 + [0.0405] + [0.0375] * 7) == pytest.approx(2.8)
+
+
+def test_compression_at_the_output():
+    # y = 7 r - 40 r^3: at r = 0.05 the output falls 40 x 0.05^2 / 7 = 1.43% short
+    output = 7.0 * 0.05 - 40 * 0.05**3
+    assert model.compression_pct(output, 7.0, -40.0) == pytest.approx(100 * 40 * 0.05**2 / 7, rel=1e-9)
+    assert model.compression_pct(0.3, 7.0, 0.0) == pytest.approx(0.0, abs=1e-12)
