@@ -22,8 +22,8 @@ from typing import Optional
 import numpy as np
 
 from bauvik import converter, model
+from bauvik.capture import PERIOD
 from bauvik.calibration import correct, fit, ideal_coefficients
-from bauvik.capture import PERIOD, SAMPLE_INSTANT, CaptureError, capture, read_table
 from bauvik.plots import spectrum_dbc
 from bauvik.records import RecordError, read_record
 from bauvik.sine import FULL_SCALE, MeasurementError, sfdr_db, sndr_db
@@ -79,19 +79,6 @@ def netlist_words(cells):
     if not cells:
         return "schematic"
     return "schematic with the extracted " + ", ".join(cells)
-
-
-def run_vdd(folder):
-    path = Path(folder) / "header.spice"
-    if not path.is_file():
-        raise PlotError(f"{path} is missing, so the run's supply is unknown")
-    found = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)\s*$", path.read_text())
-    if len(found) != 1:
-        raise PlotError(f"{path}: expected one '.param vdd=' line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise PlotError(f"{path}: vdd {found[0]!r} is not a number") from None
 
 
 # MODEL PARAMETERS
@@ -171,25 +158,16 @@ class Stage1:
         return self.amplify(volts - self.dac(volts))
 
 
-# CHAIN RUN
+# BLOCK RUN
 
-def measured_points(table, vdd):
-    """Input level, stage-1 code and A1's output at every static level of the chain run's plan."""
-    plan = model.level_plan()
-    if "a1d" not in table:
-        raise PlotError("the chain table has no a1d column")
+def measured_points(text):
+    """Input level, stage-1 code and A1's output of every static cycle of the flash-1 block run."""
     try:
-        counts, unsteady = capture(table, vdd, 0, len(plan))
-    except CaptureError as error:
-        raise PlotError(f"chain table: {error}") from None
-    if unsteady:
-        raise PlotError(f"{unsteady} code bits of the chain run were not steady in their windows")
-    static = [n for n, level in enumerate(plan) if level.kind in ("centre", "gain", "end")]
-    try:
-        outputs = [model.value_at(table, "a1d", SAMPLE_INSTANT + n * PERIOD + model.A1_READ) for n in static]
+        records = model.stage_records(text)
     except model.ModelError as error:
-        raise PlotError(f"chain table: {error}") from None
-    return np.array([plan[n].volts for n in static]), counts[static, 0], np.array(outputs)
+        raise PlotError(f"flash-1 block run: {error}") from None
+    static = (records.direction == 0) & ((records.kind == 0) | (records.kind == 3))
+    return records.level[static], records.b1[static], records.a1[static]
 
 
 # SIGNOFF VALUES
@@ -389,10 +367,10 @@ def plot_residue(folder, out, label=""):
     run = bench_run(folder)
     stage = Stage1.from_params(read_params(run.folder / "model.params"))
     try:
-        table = read_table(run.folder / "chain.txt")
-    except (OSError, CaptureError) as error:
+        text = (run.folder / "flash1.log").read_text()
+    except OSError as error:
         raise PlotError(str(error)) from None
-    levels, _, outputs = measured_points(table, run_vdd(run.folder))
+    levels, _, outputs = measured_points(text)
     cells = netlist_words(extracted_cells(run.folder))
 
     plt = pyplot()
@@ -414,14 +392,14 @@ def plot_residue(folder, out, label=""):
         axes.plot(1e3 * volts[inside], response[inside], color="C0", lw=1.2,
                   label="model equations from model.params" if index == 0 else None)
     axes.plot(1e3 * levels, 1e3 * outputs, "o", ms=5, mfc="none", color="C1",
-              label="chain run, static levels")
+              label="flash-1 block run, static cycles")
 
     axes.set_xlim(-1e3 * SWEEP, 1e3 * SWEEP)
     axes.set_ylim(-750, 1000)
     axes.set_xlabel("differential input (mV)")
     axes.set_ylabel("A1 differential output (mV)")
     axes.set_title(f"Stage-1 residue transfer, A1 gain {stage.gain:.2f}, cubic {stage.cubic:.1f} V/V^3\n"
-                   f"model equations and chain run on the {cells}\n"
+                   f"model equations and the flash-1 block run on the {cells}\n"
                    f"{run.point}, run {run.run} ({run.bench} bench) {label}".strip(), fontsize=10)
     axes.legend(loc="upper center", fontsize=8, ncol=3)
     finish(plt, figure, axes, Path(out) / "s1_residue.png")

@@ -1,9 +1,11 @@
-"""Segment lengths of flash 1's pre-distorted ladder from the flash bench's threshold errors.
+"""Segment lengths of flash 1's pre-distorted ladder from measured threshold errors.
 
     python3 -m bauvik.ladder "l1 ... l8" RUN_LOG [RUN_LOG ...]
 
-Each RUN_LOG is the run.log of one corner of the flash bench, which prints
-flash1_comparatorK_mv for K = 1..15. The present lengths l1..l8 are those of
+Each RUN_LOG is the run.log of one corner of the model's flash-1 block run
+(bench model_flash1), which prints flash1_thresholdK_mv for K = 1..15 and
+span_mv, or of an older flash bench that printed the errors themselves as
+flash1_comparatorK_mv. The present lengths l1..l8 are those of
 ladder16's segments k and 17 - k in cells/flash4.spice. The script takes, for
 each comparator, the error midway between the corners, keeps its part that is
 antisymmetric about mid-scale, and moves each tap outward by half of it, so
@@ -30,11 +32,21 @@ class LadderError(ValueError):
 
 
 def read_errors(text):
-    found = {int(k): float(v) for k, v in re.findall(r"flash1_comparator(\d+)_mv\s*=\s*(\S+)", text)}
-    missing = [k for k in range(1, COMPARATORS + 1) if k not in found]
+    """Errors in mV, threshold less (k - 8)/8 of the span, of comparators 1..15."""
+    errors = {int(k): float(v) for k, v in re.findall(r"flash1_comparator(\d+)_mv\s*=\s*(\S+)", text)}
+    thresholds = {int(k): float(v) for k, v in re.findall(r"flash1_threshold(\d+)_mv\s*=\s*(\S+)", text)}
+    spans = re.findall(r"\bspan_mv\s*=\s*(\S+)", text)
+    if errors and thresholds:
+        raise LadderError("the log holds both errors and thresholds")
+    if thresholds:
+        if len(spans) != 1:
+            raise LadderError("a log of thresholds needs exactly one span_mv")
+        span = float(spans[0])
+        errors = {k: value - (k - 8) / 8 * span for k, value in thresholds.items()}
+    missing = [k for k in range(1, COMPARATORS + 1) if k not in errors]
     if missing:
         raise LadderError(f"no flash-1 error for comparators {missing}")
-    return np.array([found[k] for k in range(1, COMPARATORS + 1)])
+    return np.array([errors[k] for k in range(1, COMPARATORS + 1)])
 
 
 def pull(errors):

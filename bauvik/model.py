@@ -35,9 +35,9 @@ CALIBRATION = {"samples": 4096, "cycles": 223, "amplitude": 0.5766}  # -0.35 dBF
 TEST = {"samples": 4096, "cycles": 2039, "amplitude": 0.5348}  # -1 dBFS, 4.98 MHz
 
 # Offset sigma of the preamplified comparator at taps 1, 8 and 15, 30 samples each, from the
-# comparator bench's rows comparator_offset_tap1, _tap8 and comparator_offset (signoff run
-# signoff/bauvik.toml on the schematic, 2026-12-20). Flashes 2 and 3 draw their mismatch
-# offsets from these; flash 1's offsets are simulated in its block run.
+# comparator bench's rows comparator_offset_tap1, _tap8 and comparator_offset (.ci/run of commit
+# 92e442e on the schematic, 2026-12-20). Flashes 2 and 3 draw their mismatch offsets from these;
+# flash 1's offsets are simulated in its block run.
 PRELATCH_SIGMA_MV = {
     "tt": (4.970, 5.197, 8.450),
     "ss": (5.190, 5.625, 8.830),
@@ -49,13 +49,12 @@ class ModelError(RuntimeError):
     pass
 
 
-# LEVEL PLAN OF THE CHAIN RUN
+# LEVEL PLAN OF THE DAC RUN
 
 @dataclass(frozen=True)
 class Level:
-    kind: str  # warm, centre, gain, end or ramp
+    kind: str  # warm, centre or gain
     volts: float  # differential input at the sampling instant
-    slope: float = 0.0  # V/ns through the sampling instant, ramps only
 
 
 def dac_plan():
@@ -65,15 +64,6 @@ def dac_plan():
     return plan + [Level("gain", 0.0125), Level("gain", 0.0625)]
 
 
-def level_plan():
-    """The DAC plan, then the end codes beyond full scale for the cubic term, and two ramps
-    through the sampling instant for the sampler's delay."""
-    plan = dac_plan()
-    plan += [Level("end", volts) for volts in (-0.62, -0.64, 0.62, 0.64)]
-    plan += [Level("ramp", -0.1875, SLOPE), Level("ramp", 0.1875, -SLOPE)]
-    return plan
-
-
 def sample_ns(index):
     return 1e9 * (SAMPLE_INSTANT + index * PERIOD)
 
@@ -81,14 +71,9 @@ def sample_ns(index):
 def input_sources(plan):
     """PWL input sources behind 50 ohm; each level is set in the previous amplify phase."""
     points = [(0.0, plan[0].volts)]
-    for index, level in enumerate(plan):
+    for index, level in enumerate(plan[1:], start=1):
         instant = sample_ns(index)
-        if level.slope:
-            start = level.volts - 5 * level.slope
-            points += [(instant - 29, points[-1][1]), (instant - 28, start),
-                       (instant - 5, start), (instant + 5, level.volts + 5 * level.slope)]
-        elif index:
-            points += [(instant - 29, points[-1][1]), (instant - 28, level.volts)]
+        points += [(instant - 29, points[-1][1]), (instant - 28, level.volts)]
     lines = []
     for name, sign in (("inp", 1), ("inn", -1)):
         pairs = " ".join(f"{time:.3f}n {0.9 + sign * volts / 2:.6f}" for time, volts in points)
@@ -335,52 +320,113 @@ def chain_run(folder, header, netlist, vdd, plan):
     )
 
 
+@dataclass
+class StageRecords:
+    """Chain lines of the flash-1 block run, one a cycle from cycle 1 on."""
+    kind: np.ndarray  # 0 static search, 1 and 2 ramps, 3 levels beyond full scale
+    level: np.ndarray  # V at the sampling instant
+    direction: np.ndarray  # slope sign of a ramp, 0 when static
+    b1: np.ndarray
+    b2: np.ndarray
+    a1: np.ndarray  # A1's output difference as stage 2 samples
+    a1_cm: np.ndarray
+    top: np.ndarray  # stage-1 top-plate difference at the same instant
+    a2_before: np.ndarray  # A2's output difference of the cycle before, as flash 3 strobes
+    a2_cm_before: np.ndarray
+
+
+CHAIN_LINE = re.compile(r"^chain\s+(.*)$", re.M)
+
+
+def stage_records(text):
+    rows = []
+    for match in CHAIN_LINE.finditer(text):
+        fields = match.group(1).split()
+        if len(fields) != 11:
+            raise ModelError(f"chain line with {len(fields)} fields: {match.group(0)!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"chain line not numeric: {match.group(0)!r}") from None
+    if len(rows) < 40:
+        raise ModelError(f"the flash-1 block run printed {len(rows)} chain lines, at least 40 are needed")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ModelError("non-finite value in the chain lines")
+    if not np.array_equal(table[:, 0], np.arange(1, len(rows) + 1)):
+        raise ModelError("chain lines are not one a cycle from cycle 1")
+    integer = lambda column: table[:, column].astype(int)
+    return StageRecords(kind=integer(1), level=table[:, 2], direction=integer(3), b1=integer(4), b2=integer(5),
+                        a1=table[:, 6], a1_cm=table[:, 7], top=table[:, 8], a2_before=table[:, 9],
+                        a2_cm_before=table[:, 10])
+
+
+def unit_capacitance(folder, header, netlist):
+    """Capacitance of one unit of each array at the corner, fF, from a 1 V/ns ramp."""
+    (unit1, _), (unit2, _) = unit_size(netlist, "s1_core"), unit_size(netlist, "s2_array")
+    text = run_ngspice(folder, "units", "\n".join([
+        "Bauvik model block run: one MIM unit of each array on a ramp",
+        header.rstrip(),
+        "vunit1 unit1 0 pwl(0 0 1n 0 2n 1 3n 1)",
+        f"xunit1 unit1 0 sky130_fd_pr__cap_mim_m3_1 w={unit1[0]} l={unit1[1]}",
+        "vunit2 unit2 0 pwl(0 0 1n 0 2n 1 3n 1)",
+        f"xunit2 unit2 0 sky130_fd_pr__cap_mim_m3_1 w={unit2[0]} l={unit2[1]}",
+        ".tran 0.01n 3n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "meas tran iunit1 avg i(vunit1) from=1.4n to=1.6n",
+        "meas tran iunit2 avg i(vunit2) from=1.4n to=1.6n",
+        "let cunit1_ff = abs(iunit1) * 1e6",
+        "let cunit2_ff = abs(iunit2) * 1e6",
+        'echo "cunit1_ff = $&cunit1_ff"',
+        'echo "cunit2_ff = $&cunit2_ff"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    values = printed(text, ["cunit1_ff", "cunit2_ff"])
+    return values["cunit1_ff"], values["cunit2_ff"]
+
+
 def extract(environment):
     folder = Path(environment["SIGNOFF_DIR"])
     header = Path(environment["SIGNOFF_HEADER"]).read_text()
     netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
-    vdd = float(environment["SIGNOFF_VDD"])
     temperature = float(environment["SIGNOFF_TEMP"])
     process = environment["SIGNOFF_PROCESS"]
     sample = mismatch_sample(header)
 
-    # FLASH 1 IN ITS CLOCKED STAGE
+    # FLASH 1 AND THE STAGES IN ONE CLOCKED RUN
     text = run_ngspice(folder, "flash1", flash1_deck(header, netlist))
     names = [f"flash1_threshold{k}_mv" for k in range(1, COMPARATORS + 1)] + ["flash1_instant_ns", "span_mv"]
     flash1 = printed(text, names)
+    records = stage_records(text)
+    span = 1e-3 * flash1["span_mv"]
+    thresholds1 = 1e-3 * np.array([flash1[f"flash1_threshold{k}_mv"] for k in range(1, COMPARATORS + 1)])
+    taps = (np.arange(1, COMPARATORS + 1) - 8) / 8
+    errors1 = thresholds1 - taps * span
 
-    # CHAIN AT SET LEVELS
-    plan = level_plan()
-    chain = chain_run(folder, header, netlist, vdd, plan)
-    counts, a1, top, a2, span = chain.counts, chain.a1, chain.top, chain.a2, chain.span
-    static = [n for n, level in enumerate(plan) if level.kind in ("centre", "gain", "end")]
-    gain1, cubic1, dac1 = fit_stage1([plan[n].volts for n in static], counts[static, 0], [a1[n] for n in static])
+    # stage 1 from the static trials and the levels beyond full scale
+    static = np.flatnonzero((records.direction == 0) & ((records.kind == 0) | (records.kind == 3)))
+    gain1, cubic1, dac1 = fit_stage1(records.level[static], records.b1[static], records.a1[static])
     units1, offset1 = unit_weights(dac1)
+    residue1 = records.level[static] - dac1[records.b1[static]]
+    alpha = abs(np.polyfit(residue1, records.top[static], 1)[0])
 
-    # sampler delay from the two ramps, each against the static DAC level of its code
+    # sampler delay from the ramp trials, each against the static DAC level of its code
     delays = []
-    for n, level in enumerate(plan):
-        if level.kind == "ramp":
-            held = dac1[counts[n, 0]] + solve_cubic(a1[n], gain1, cubic1)
-            delays.append((held - level.volts) / level.slope)
-    gain_points = [n for n, level in enumerate(plan) if level.kind == "gain"]
-    first, second = gain_points
-    alpha = abs((top[second] - top[first]) / (plan[second].volts - plan[first].volts))
+    for n in np.flatnonzero(records.direction != 0):
+        held = dac1[records.b1[n]] + solve_cubic(records.a1[n], gain1, cubic1)
+        delays.append((held - records.level[n]) / (records.direction[n] * SLOPE))
+    if len(delays) < 2:
+        raise ModelError("the flash-1 block run has fewer than two ramp trials")
 
-    # stage 2 from the netlist's units, A2 from every steady sample
+    # stage 2 from the netlist's units, A2 from every cycle whose next one was printed
     units2_c = [w * l for w, l in sampling_units(netlist, "s2_array", "tp")]
     units2 = span * np.array(units2_c[:COMPARATORS]) / sum(units2_c)
-    used = [n for n, level in enumerate(plan) if level.kind != "warm"]
-    gain2, cubic2, offset2 = fit_stage2([a1[n] for n in used], counts[used, 1], [a2[n] for n in used], units2)
-    cm1 = float(np.mean([chain.a1_cm[n] for n in used]))
-    cm2 = float(np.mean([chain.a2_cm[n] for n in used]))
-
-    # Flash 1's errors against its own bench's span are placed on the converter's span, because
-    # the flash-1 run lacks the other ladders and sub-DACs that load the references.
-    taps = (np.arange(1, COMPARATORS + 1) - 8) / 8
-    errors1 = np.array([flash1[f"flash1_threshold{k}_mv"] for k in range(1, COMPARATORS + 1)])
-    errors1 = 1e-3 * errors1 - taps * 1e-3 * flash1["span_mv"]
-    thresholds1 = taps * span + errors1
+    gain2, cubic2, offset2 = fit_stage2(records.a1[:-1], records.b2[:-1], records.a2_before[1:], units2)
+    cm1 = float(np.mean(records.a1_cm))
+    cm2 = float(np.mean(records.a2_cm_before[1:]))
 
     # mismatch offsets of flashes 2 and 3, drawn with the sample's seed
     sigmas = tap_sigmas(process)
@@ -390,9 +436,10 @@ def extract(environment):
         draws = np.zeros((2, COMPARATORS))
 
     # kT/C of the sampled capacitances, stage 2's alpha taken as stage 1's
+    unit1_ff, unit2_ff = unit_capacitance(folder, header, netlist)
     kelvin = temperature + 273.15
-    noise1 = math.sqrt(2 * BOLTZMANN * kelvin / (alpha * 16e-15 * chain.unit1_ff))
-    noise2 = math.sqrt(2 * BOLTZMANN * kelvin / (alpha * 16e-15 * chain.unit2_ff))
+    noise1 = math.sqrt(2 * BOLTZMANN * kelvin / (alpha * 16e-15 * unit1_ff))
+    noise2 = math.sqrt(2 * BOLTZMANN * kelvin / (alpha * 16e-15 * unit2_ff))
 
     parameters = Parameters()
     parameters.values = {
@@ -423,7 +470,7 @@ def extract(environment):
         "a1_compression_pct": compression_pct(0.3, gain1, cubic1),
         "unit_error_mv": unit_error_mv(units1),
         "sampler_delay_ns": float(np.mean(delays)),
-        "sampler_delay_spread_ns": float(abs(delays[0] - delays[1])),
+        "sampler_delay_spread_ns": float(np.max(delays) - np.min(delays)),
         "flash1_instant_ns": flash1["flash1_instant_ns"],
         "flash1_error_mv": 1e3 * float(np.max(np.abs(errors1))),
         "a1_cm_mv": 1e3 * cm1,

@@ -1,9 +1,11 @@
-Bauvik flash-1 thresholds and decision instant inside the clocked stage 1, for the real-number model
+Bauvik flash-1 thresholds and decision instant inside the clocked stages 1 and 2, for the real-number model
 
 * PLAN
 * Stage 1 runs behind the 50 ohm input sources on the converter's clocks at 10 MS/s, so flash 1
 * sees the sampler's bootstraps and unit switches, its ladder and the kickback of its 15
-* comparators. This is chain a of the flash bench alone. Every cycle is one trial: the level is
+* comparators. Stage 2 sits on A1 as in the converter. Its unit switches leave the references
+* as p1 falls, while flash 1 decides, and that moves flash 1's outer thresholds by about 10 mV
+* toward mid-scale at tt, so the stage cannot be left out. Every cycle is one trial: the level is
 * set in the track phase, flash 1 strobes at 48 ns and the decision is read at 99.7 ns while the
 * transient is paused. Thresholds are absolute, at the differential source level.
 *
@@ -15,6 +17,7 @@ Bauvik flash-1 thresholds and decision instant inside the clocked stage 1, for t
 .include supplies.spice
 .include clocks.spice
 .include ../assembly/stage1.spice
+.include ../assembly/stage2.spice
 
 * STAGE 1
 rp1_a p1_src p1_a 100
@@ -25,8 +28,27 @@ xclock_a p1_a p1e_a p2_a p2e_a ph1_a ph1b_a ph2_a ph2b_a top1_a top2_a stb1_a st
 xbias_a pbias_a nbias_a vdda 0 cgm_bias
 xs1 inp_a inn_a a1p_a a1n_a q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 q1_8 q1_9 q1_10 q1_11 q1_12 q1_13 q1_14 q1_15
 + vrefp vrefn vcm vcmt ph1_a ph1b_a ph2_a ph2b_a top1_a stb1_a pbias_a nbias_a cm_a cm_a vdda vddd 0 stage1
-ca1p_a a1p_a 0 0.6p $ estimate: stage 2 and flash 2 on A1, which nothing here reads
-ca1n_a a1n_a 0 0.6p $ estimate: stage 2 and flash 2 on A1, which nothing here reads
+
+* STAGE 2
+xs2 a1p_a a1n_a a2p_a a2n_a q2_1 q2_2 q2_3 q2_4 q2_5 q2_6 q2_7 q2_8 q2_9 q2_10 q2_11 q2_12 q2_13 q2_14 q2_15
++ vrefp vrefn vcm vcmt ph2_a ph2b_a ph1_a ph1b_a top2_a stb2_a pbias_a nbias_a cm2_a cm2_a vdda vddd 0 stage2
+ca2p a2p_a 0 150f $ estimate: flash 3 and its wiring on A2, which nothing here reads
+ca2n a2n_a 0 150f $ estimate: flash 3 and its wiring on A2, which nothing here reads
+cq2_1 q2_1 0 5f
+cq2_2 q2_2 0 5f
+cq2_3 q2_3 0 5f
+cq2_4 q2_4 0 5f
+cq2_5 q2_5 0 5f
+cq2_6 q2_6 0 5f
+cq2_7 q2_7 0 5f
+cq2_8 q2_8 0 5f
+cq2_9 q2_9 0 5f
+cq2_10 q2_10 0 5f
+cq2_11 q2_11 0 5f
+cq2_12 q2_12 0 5f
+cq2_13 q2_13 0 5f
+cq2_14 q2_14 0 5f
+cq2_15 q2_15 0 5f
 
 * INPUT SOURCES
 * Each side is a static level in series with two ramp sources, used in even and odd cycles, so
@@ -69,9 +91,9 @@ cq1_15 q1_15 0 5f
 set num_threads=1
 set failed = 0
 
-save v(vddd) v(vrefp) v(vrefn)
+save v(vddd) v(vrefp) v(vrefn) v(vcm) v(a1p_a) v(a1n_a) v(a2p_a) v(a2n_a) v(xs1.xcore.tp) v(xs1.xcore.tn)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(q1_{$k}) v(xs1.db{$k}) v(xs1.xflash.x{$k}.xp) v(xs1.xflash.x{$k}.xn)
+  save v(q1_{$k}) v(xs1.db{$k}) v(xs1.xflash.x{$k}.xp) v(xs1.xflash.x{$k}.xn) v(q2_{$k})
 end
 
 * SCHEDULE
@@ -81,7 +103,13 @@ end
 * by a stride that doubles until the other decision is seen, and bisects to a bracket of 1 mV.
 * Each static window is +-60 mV around (k - 8)/8 of the span, each ramp window +-60 mV around
 * comparator 8's threshold. A target with one decision at both ends of its window, or without a
-* bracket after 14 trials, fails the run, and the run is bounded at 200 cycles.
+* bracket after 14 trials, fails the run, and the run is bounded at 200 cycles. Four cycles
+* beyond full scale (-620, -640, +620 and +640 mV) and one at zero follow the searches.
+*
+* Every cycle after cycle 0 also prints a chain line for the model's stage fits: its level at the
+* sampling instant and its slope direction, the flash-1 and flash-2 codes, A1's output difference,
+* common mode and top-plate difference as stage 2 samples (98 ns), and A2's output difference and
+* common mode of the cycle before as flash 3 would strobe (48 ns).
 *
 * The prior of a static threshold is its ideal level plus one of three guesses of its error:
 * none, the error of the neighbour found just before it, or minus the error of its mirror 16 - k.
@@ -89,6 +117,13 @@ end
 * nominal run follows the smooth systematic errors and a mismatch sample falls back to the ideal
 * level. The first stride is about half the rms miss of that guess, 1 to 8 mV.
 let limit = 200
+let ends = vector(5) * 0
+let ends[0] = -0.62
+let ends[1] = -0.64
+let ends[2] = 0.62
+let ends[3] = 0.64
+let extra = 0
+let direction = 0
 let resolution = 1e-3
 let slope = 18.8e-3 / 1n
 let reach = 6n
@@ -146,8 +181,54 @@ while cycle < limit
     end
   end
 
-  * DECISION AND BRACKET
+  * CHAIN RECORD OF THE CYCLE JUST ENDED
   if cycle > 0
+    let stage2_at = cycle * 100n + 98n
+    let flash3_at = cycle * 100n + 48n
+    let a1p = -1
+    let a1n = -1
+    let tp = -1
+    let tn = -1
+    let cm_at = -1
+    let a2p = -1
+    let a2n = -1
+    let cm_before = -1
+    meas tran a1p find v(a1p_a) at=$&stage2_at > /dev/null
+    meas tran a1n find v(a1n_a) at=$&stage2_at > /dev/null
+    meas tran tp find v(xs1.xcore.tp) at=$&stage2_at > /dev/null
+    meas tran tn find v(xs1.xcore.tn) at=$&stage2_at > /dev/null
+    meas tran cm_at find v(vcm) at=$&stage2_at > /dev/null
+    meas tran a2p find v(a2p_a) at=$&flash3_at > /dev/null
+    meas tran a2n find v(a2n_a) at=$&flash3_at > /dev/null
+    meas tran cm_before find v(vcm) at=$&flash3_at > /dev/null
+    if (a1p < 0) | (a1n < 0) | (tp < -0.5) | (tn < -0.5) | (cm_at < 0) | (a2p < 0) | (a2n < 0) | (cm_before < 0)
+      echo no amplifier output in cycle $&cycle
+      set failed = 1
+      break
+    end
+    let b1 = 0
+    let b2 = 0
+    foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let bit = v(q1_{$j})[last] / full
+      if (bit > 0.5)
+        let b1 = b1 + 1
+      end
+      let bit = v(q2_{$j})[last] / full
+      if (bit > 0.5)
+        let b2 = b2 + 1
+      end
+    end
+    let a1 = a1p - a1n
+    let a1cm = (a1p + a1n) / 2 - cm_at
+    let top = tp - tn
+    let a2 = a2p - a2n
+    let a2cm = (a2p + a2n) / 2 - cm_before
+    let record_kind = kind
+    echo "chain $&cycle $&record_kind $&tried $&direction $&b1 $&b2 $&a1 $&a1cm $&top $&a2 $&a2cm"
+  end
+
+  * DECISION AND BRACKET
+  if (cycle > 0) & (kind < 3)
     let xp = v(xs1.xflash.x{$&k}.xp)[last] / full
     let xn = v(xs1.xflash.x{$&k}.xn)[last] / full
     let qh = v(q1_{$&k})[last] / full
@@ -237,12 +318,20 @@ while cycle < limit
   end
 
   * NEXT TARGET
-  if fresh = 1
-    let fresh = 0
-    if target >= targets
+  if kind = 3
+    let extra = extra + 1
+    if extra > 4
       break
     end
+    let level = ends[extra]
+  end
+  if fresh = 1
+    let fresh = 0
     let kind = 0
+    if target >= targets
+      let kind = 3
+      let level = ends[0]
+    end
     if target < 15
       let k = 8 - target
       if target > 7
@@ -286,7 +375,8 @@ while cycle < limit
       let level = centre + guess[pick]
       let window_lo = centre - 0.06
       let window_hi = centre + 0.06
-    else
+    end
+    if (target >= 15) & (kind < 3)
       let kind = target - 14
       let k = 8
       let centre = thresholds[8]
@@ -299,10 +389,10 @@ while cycle < limit
       let window_lo = centre - 0.06
       let window_hi = centre + 0.06
     end
-    if level < window_lo
+    if (kind < 3) & (level < window_lo)
       let level = window_lo
     end
-    if level > window_hi
+    if (kind < 3) & (level > window_hi)
       let level = window_hi
     end
     let lo_set = 0

@@ -20,7 +20,7 @@ crefn vrefn 0 100n
 * The ladder of flash4, so the comparator sees the real tap impedance. Its lengths must follow
 * those in cells/flash4.spice.
 xladder vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp vss ladder16
-+ l1=0.79 l2=0.5 l3=0.57 l4=0.67 l5=0.775 l6=0.865 l7=0.91 l8=0.915
++ l1=0.63 l2=0.5 l3=0.56 l4=0.63 l5=0.715 l6=0.77 l7=0.805 l8=0.83
 vground vss 0 0
 
 * TAP SELECTION

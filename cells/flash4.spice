@@ -1,12 +1,12 @@
 .subckt flash4 inp inn vrefp vrefn clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 vddd vss params: win=4 lin=1
 
 * LADDER
-* Segments of 100 to 125 ohm against the comparators' kickback. Their lengths move each tap
-* outward by half the pull toward mid-scale that the flash bench measured inside the converter,
-* taken midway between the corners (doc/flash.md), so the static thresholds lead the pull.
-* python3 -m bauvik.ladder computes them from the flash bench's logs at tt, ss and ff.
+* Segments of 100 to 120 ohm against the comparators' kickback. Their lengths move each tap
+* outward by half the pull toward mid-scale that the model's flash-1 block run measures inside
+* stages 1 and 2, taken midway between the corners (doc/flash.md), so the static thresholds lead
+* the pull. python3 -m bauvik.ladder computes them from that run's logs at tt, ss and ff.
 xladder vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp vss ladder16
-+ l1=0.79 l2=0.5 l3=0.57 l4=0.67 l5=0.775 l6=0.865 l7=0.91 l8=0.915
++ l1=0.63 l2=0.5 l3=0.56 l4=0.63 l5=0.715 l6=0.77 l7=0.805 l8=0.83
 
 * COMPARATORS
 X1 inp inn tap1 tap15 clk q1 qb1 vddd vss strongarm win={win} lin={lin}

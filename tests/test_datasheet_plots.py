@@ -105,43 +105,33 @@ def test_repeated_or_unknown_params_fail(tmp_path):
 
 # CHAIN RUN
 
-def chain_table(codes, vdd=1.8, unsteady_sample=None):
-    """Flash 1 holds each sample's code over its period, flashes 2 and 3 stay low, and A1 ramps
-    at 1 V/us from 10 mV per sample index."""
-    time = np.arange(int((SAMPLE_INSTANT + (len(codes) + 2) * PERIOD) / 2e-9)) * 2e-9
-    index = np.floor((time - SAMPLE_INSTANT) / PERIOD + 1e-6).astype(int)
-    inside = (index >= 0) & (index < len(codes))
-    code = np.where(inside, np.asarray(codes)[np.clip(index, 0, len(codes) - 1)], 0)
-    table = {"time": time, "a1d": 0.01 * index + 1e6 * (time - SAMPLE_INSTANT - index * PERIOD)}
-    for bit in range(15):
-        table[f"v(d1_{bit})"] = np.where(code > bit, vdd, 0.0)
-        table[f"v(d2_{bit})"] = np.zeros_like(time)
-        table[f"v(d3_{bit})"] = np.zeros_like(time)
-    if unsteady_sample is not None:
-        late = (index == unsteady_sample) & (time - SAMPLE_INSTANT - index * PERIOD > 70e-9)
-        table["v(d1_0)"] = np.where(late, vdd - table["v(d1_0)"], table["v(d1_0)"])
-    return table
+def chain_lines(rows):
+    """Chain lines of a flash-1 block run: (kind, level, direction, b1, a1) per cycle."""
+    lines = []
+    for cycle, (kind, level, direction, b1, a1) in enumerate(rows, start=1):
+        lines.append(f"chain {cycle} {kind} {level} {direction} {b1} 8 {a1} 0.001 0.0 0.1 0.002")
+    return "\n".join(lines) + "\n"
 
 
-def test_measured_points_read_a1_after_each_static_sample():
-    plan = model.level_plan()
-    codes = [(3 * n) % 16 for n in range(len(plan))]
-    levels, found, outputs = measured_points(chain_table(codes), 1.8)
-    static = [n for n, level in enumerate(plan) if level.kind in ("centre", "gain", "end")]
-    assert len(static) == 22
-    assert levels == pytest.approx([plan[n].volts for n in static])
-    assert found.tolist() == [codes[n] for n in static]
-    assert outputs == pytest.approx([0.01 * n + 1e6 * model.A1_READ for n in static], abs=1e-9)
+def test_measured_points_keep_the_static_cycles():
+    rows = [(0, -0.1 + 0.001 * n, 0, n % 16, 0.01 * n) for n in range(40)]
+    rows[5] = (1, 0.0, 1, 8, 0.5)
+    rows[6] = (2, 0.0, -1, 8, 0.6)
+    rows += [(3, -0.62, 0, 0, -0.4), (3, 0.62, 0, 15, 0.4)]
+    levels, codes, outputs = measured_points(chain_lines(rows))
+    kept = [row for row in rows if row[2] == 0]
+    assert levels == pytest.approx([row[1] for row in kept])
+    assert codes.tolist() == [row[3] for row in kept]
+    assert outputs == pytest.approx([row[4] for row in kept])
 
 
-def test_unsteady_chain_bits_or_missing_a1_fail():
-    codes = [8] * len(model.level_plan())
-    with pytest.raises(PlotError, match="not steady"):
-        measured_points(chain_table(codes, unsteady_sample=5), 1.8)
-    table = chain_table(codes)
-    del table["a1d"]
-    with pytest.raises(PlotError, match="a1d"):
-        measured_points(table, 1.8)
+def test_short_or_garbled_block_run_fails():
+    rows = [(0, 0.0, 0, 8, 0.0)] * 10
+    with pytest.raises(PlotError, match="chain lines"):
+        measured_points(chain_lines(rows))
+    rows = [(0, 0.0, 0, 8, 0.0)] * 45
+    with pytest.raises(PlotError, match="not numeric"):
+        measured_points(chain_lines(rows).replace(" 0.1 ", " x "))
 
 
 # SIGNOFF VALUES

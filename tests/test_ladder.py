@@ -55,3 +55,16 @@ def test_garbled_value_and_short_lengths_fail():
         read_errors("\n".join(f"flash1_comparator{k}_mv = x1" for k in range(1, 16)))
     with pytest.raises(LadderError):
         next_lengths([0.5] * 7, [np.zeros(15)])
+
+
+def test_block_run_thresholds_give_errors_against_the_span():
+    lines = [f"flash1_threshold{k}_mv = {(k - 8) / 8 * 590.0 + (2.0 if k == 15 else 0.0)}" for k in range(1, 16)]
+    errors = read_errors("\n".join(lines + ["span_mv = 590.0"]))
+    assert errors[14] == pytest.approx(2.0)
+    assert np.allclose(errors[:14], 0.0)
+
+
+def test_block_run_without_span_fails():
+    lines = [f"flash1_threshold{k}_mv = {(k - 8) * 75.0}" for k in range(1, 16)]
+    with pytest.raises(LadderError, match="span"):
+        read_errors("\n".join(lines))

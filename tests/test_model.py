@@ -215,19 +215,40 @@ def pwl_value(sources, time_ns, name="vinp"):
 
 
 def test_input_levels_hold_at_each_sampling_instant():
-    plan = model.level_plan()
+    plan = model.dac_plan()
     sources = model.input_sources(plan)
     for index, level in enumerate(plan):
         instant = model.sample_ns(index)
-        positive = pwl_value(sources, instant)
-        negative = pwl_value(sources, instant, "vinn")
-        assert positive - negative == pytest.approx(level.volts, abs=1e-6)
-        if level.slope:
-            ahead = pwl_value(sources, instant + 1) - pwl_value(sources, instant + 1, "vinn")
-            assert ahead - level.volts == pytest.approx(level.slope, rel=1e-3)
-        else:
-            before = pwl_value(sources, instant - 20) - pwl_value(sources, instant - 20, "vinn")
-            assert before == pytest.approx(level.volts, abs=1e-6)
+        for offset in (0, -20):
+            positive = pwl_value(sources, instant + offset)
+            negative = pwl_value(sources, instant + offset, "vinn")
+            assert positive - negative == pytest.approx(level.volts, abs=1e-6)
+
+
+def chain_text(rows):
+    lines = []
+    for cycle, row in enumerate(rows, start=1):
+        lines.append("chain " + " ".join(str(value) for value in (cycle,) + tuple(row)))
+    return "\n".join(lines) + "\n"
+
+
+def test_stage_records_align_a2_with_the_cycle_before():
+    rows = [(0, 0.001 * n, 0, 8, 7, 0.01 * n, 0.001, 0.002, 0.1 * n, 0.003) for n in range(45)]
+    records = model.stage_records(chain_text(rows))
+    assert records.level[3] == pytest.approx(0.003)
+    assert records.a2_before[4] == pytest.approx(0.4)
+    assert records.b2.tolist() == [7] * 45
+
+
+def test_stage_records_refuse_gaps_and_short_runs():
+    rows = [(0, 0.0, 0, 8, 7, 0.0, 0.0, 0.0, 0.0, 0.0)] * 45
+    text = chain_text(rows).replace("chain 7 ", "chain 8 ")
+    with pytest.raises(model.ModelError, match="one a cycle"):
+        model.stage_records(text)
+    with pytest.raises(model.ModelError, match="at least 40"):
+        model.stage_records(chain_text(rows[:20]))
+    with pytest.raises(model.ModelError, match="fields"):
+        model.stage_records(chain_text(rows).replace("chain 3 0 0.0", "chain 3 0.0"))
 
 
 # AGREEMENT OF TWO RECORDS

@@ -1,20 +1,22 @@
 # Flash thresholds
 
-The flash bench (benches/flash.sp) finds all 15 thresholds of flash 1 and of flash 2 inside the
-clocked converter, so each comparator works with its 14 neighbours, its real source and ladder
-impedances, and the converter's clocks at 10 MS/s. Two chains share the supplies and references
-and run side by side, each with its own clock_buf and cgm_bias as in the converter:
+Flash 1's thresholds are measured by the model's flash-1 block run (benches/model_flash1.sp),
+which the converter bench runs at every corner and which holds the row flash1_threshold_error.
+It is stage 1 behind the 50 ohm input sources with stage 2 on A1, on the converter's clocks at
+10 MS/s, so each comparator works with its 14 neighbours, its real source and ladder impedances,
+and stage 2's switching on the references. Its search is in doc/model.md, and the section With
+stage 2 on A1 below has its results.
 
-- Chain a is stage 1 (assembly stage1) behind the 50 ohm input sources. Flash 1 sees the two
-  bootstraps and the 32 unit switches on its inputs and is strobed by clock_buf from the
-  top-plate gate edge.
-- Chain b drives s1_core through two bootstraps and 32 unit switches wired as in stage 1, with
-  the sub-DAC code held at 8 in place of flash 1's decisions, and carries stage 2 (assembly
-  stage2) on A1's outputs. A1 thus sees the real switch-over at the start of each amplify phase
-  and runs at its real output common mode, and flash 2 sees A1 through stage 2's sampling load.
+The flash bench (benches/flash.sp) finds the 15 thresholds of flash 2 inside the clocked
+converter. It drives s1_core through two bootstraps and 32 unit switches wired as in stage 1,
+with the sub-DAC code held at 8 in place of flash 1's decisions, and carries stage 2 (assembly
+stage2) on A1's outputs, with its own clock_buf and cgm_bias as in the converter. A1 thus sees
+the real switch-over at the start of each amplify phase and runs at its real output common mode,
+and flash 2 sees A1 through stage 2's sampling load. The chain repeats the wiring of stage 1
+without its flash, so it must follow any change to the sampler in assembly stage1.
 
-Chain b repeats the wiring of stage 1 without its flash, so it must follow any change to the
-sampler in assembly stage1.
+Until the model was built, the flash bench also ran stage 1 alone as a second chain (chain a)
+for flash 1. The search below and the two result tables after it come from that arrangement.
 
 ## Search
 

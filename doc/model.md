@@ -30,19 +30,31 @@ one code, as in the datapath, because each flash is counted, not encoded.
 
 ## Parameters and the block runs that give them
 
-| Parameter | Block run |
-|---|---|
-| T1_1..T1_15, t_f1 | flash-1 block run (benches/model_flash1.sp): stage 1 behind the 50 ohm sources on the converter's clocks; each threshold is searched inside the clocked stage, one trial a cycle, within +-60 mV of its ideal place, with its neighbours' kickback and its real source; t_f1 from comparator 8 with the input slewing at 18.8 mV/ns through the sampling instant, both directions |
-| g1, c1, D1 (16 levels, so u1_k and D1_0) | chain block run (benches/model_chain.spice): the whole converter at 27 set input levels, with A1 read as stage 2 samples it: the centre of every stage-1 code, two more levels in code 8 and four beyond full scale, fitted together by Gauss-Newton |
-| t_s | the same run, two cycles with the input slewing at 18.8 mV/ns through the sampling instant, against the static DAC level of their codes |
-| alpha | the same run, the top-plate difference over the input step between the two code-8 levels |
-| g2, c2, o2 | the same run, A2's output at flash 3's strobe against A1's output and B2 for every sample, with D2 from the netlist |
-| u2_k | the netlist's stage-2 MIM units, each its share of the reference span at the bench's reference nodes |
-| T2_k, T3_k | the ladder's ideal taps at the measured span; taps 1 and 15 moved toward mid-scale by twice A1's (A2's) output common-mode error at the next strobe, measured in the chain run |
-| C1, C2 | one MIM unit of each array on a 1 V/ns ramp in the chain run, times 16 |
+One clocked transient gives nearly every parameter: the flash-1 block run (benches/model_flash1.sp),
+which is stage 1 behind the 50 ohm sources with stage 2 on A1, on the converter's clocks at
+10 MS/s. It searches flash 1's thresholds one trial a cycle and then the decision instant, and
+every cycle also prints a chain line with its input level, both codes and the amplifier outputs.
+Four cycles beyond full scale and one at zero close the run, so that the fits see A1's largest
+residues.
 
-A1's input offset and the sub-DAC's own offset are one parameter, D1_0, because the chain run
+| Parameter | Where it comes from |
+|---|---|
+| T1_1..T1_15 | the search inside the clocked stage, within +-60 mV of each ideal threshold, to a 1 mV bracket, with the neighbours' kickback, the real source and stage 2's switching |
+| t_f1 | comparator 8 searched again with the input slewing at 18.8 mV/ns through the sampling instant, rising and falling |
+| g1, c1, D1 (16 levels, so u1_k and D1_0) | A1's output as stage 2 samples it (98 ns) in every static cycle, against the input level and flash 1's code, fitted together by Gauss-Newton; every code appears on both sides of its thresholds, and the four cycles beyond full scale carry residues up to about 80 mV |
+| t_s | the ramp cycles of the decision-instant search, each against the static DAC level of its code |
+| alpha | the stage-1 top-plate difference against the residue, a straight-line fit over the static cycles |
+| g2, c2, o2 | A2's output as flash 3 would strobe (48 ns of the next cycle) against A1's output and flash 2's code, every cycle, with D2 from the netlist |
+| u2_k | the netlist's stage-2 MIM units, each its share of the reference span measured in the run |
+| T2_k, T3_k | the ladder's ideal taps at that span; taps 1 and 15 moved toward mid-scale by twice A1's (A2's) mean output common-mode error at the next strobe |
+| C1, C2 | one MIM unit of each array, with the netlist's size, on a 1 V/ns ramp in a short run of its own, times 16 |
+
+A1's input offset and the sub-DAC's own offset are one parameter, D1_0, because the block run
 sees only their sum. The parameter o1 stays at zero.
+
+A separate command bench, dac (python3 -m bauvik.dac), runs the whole converter at the centre
+of every stage-1 code (benches/model_chain.spice) and fits the same stage-1 equations. It holds
+the row stage1_unit_error and is the short bench that the planted unit fault aims at.
 
 ## Mismatch
 
@@ -51,8 +63,10 @@ kit's mismatch models. Flash 1's offsets are therefore simulated: its thresholds
 the sample's own devices. The offsets of flashes 2 and 3 are drawn with the sample's fixed seed
 (NumPy's default generator seeded with 1000 + sample) from the per-tap sigma that the comparator
 bench measured on the preamplified comparator, 30 samples at each corner (rows
-comparator_offset_tap1, comparator_offset_tap8 and comparator_offset of the run named in the
-README's results), interpolated linearly between taps 1, 8 and 15. A nominal run draws nothing.
+comparator_offset_tap1, comparator_offset_tap8 and comparator_offset of the .ci/run of commit
+92e442e, 2026-12-20, on the schematic), interpolated linearly between taps 1, 8 and 15. The
+comparator bench runs again in every CI run, and the constants in bauvik/model.py must follow it
+when the preamplified comparator changes. A nominal run draws nothing.
 
 ## What the model leaves out
 
