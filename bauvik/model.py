@@ -151,9 +151,16 @@ def chain_deck(header, netlist, plan):
     ])
 
 
-def flash1_deck(header, netlist):
+RESOLUTION_LINE = "let resolution = 1e-3"
+
+
+def flash1_deck(header, netlist, resolution=1e-3):
+    """The flash-1 block run, with its search closed to `resolution` volts."""
     path = ROOT / "benches" / "model_flash1.sp"
     lines = path.read_text().splitlines()
+    if lines.count(RESOLUTION_LINE) != 1:
+        raise ModelError(f"{path.name} must hold the line '{RESOLUTION_LINE}' once")
+    lines[lines.index(RESOLUTION_LINE)] = f"let resolution = {resolution:g}"
     return "\n".join([lines[0], header.rstrip(), netlist.rstrip(),
                       include_paths("\n".join(lines[1:]), path.parent)])
 
@@ -388,7 +395,7 @@ def unit_capacitance(folder, header, netlist):
     return values["cunit1_ff"], values["cunit2_ff"]
 
 
-def extract(environment):
+def extract(environment, resolution=1e-3):
     folder = Path(environment["SIGNOFF_DIR"])
     header = Path(environment["SIGNOFF_HEADER"]).read_text()
     netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
@@ -397,7 +404,7 @@ def extract(environment):
     sample = mismatch_sample(header)
 
     # FLASH 1 AND THE STAGES IN ONE CLOCKED RUN
-    text = run_ngspice(folder, "flash1", flash1_deck(header, netlist))
+    text = run_ngspice(folder, "flash1", flash1_deck(header, netlist, resolution))
     names = [f"flash1_threshold{k}_mv" for k in range(1, COMPARATORS + 1)] + ["flash1_instant_ns", "span_mv"]
     flash1 = printed(text, names)
     records = stage_records(text)
@@ -525,7 +532,9 @@ def model_bench(folder, binary, params, seed):
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        parameters = extract(os.environ)
+        # A 2 mV bracket is enough for SNDR and saves about a trial a comparator in each of the
+        # fifteen mismatch runs; the converter bench, which compares codes, closes to 0.25 mV.
+        parameters = extract(os.environ, resolution=2e-3)
         params = folder / "model.params"
         parameters.write(params)
         binary = build_model(folder)

@@ -34,6 +34,11 @@ xs2 a1p_a a1n_a a2p_a a2n_a q2_1 q2_2 q2_3 q2_4 q2_5 q2_6 q2_7 q2_8 q2_9 q2_10 q
 + vrefp vrefn vcm vcmt ph2_a ph2b_a ph1_a ph1b_a top2_a stb2_a pbias_a nbias_a cm2_a cm2_a vdda vddd 0 stage2
 ca2p a2p_a 0 150f $ estimate: flash 3 and its wiring on A2, which nothing here reads
 ca2n a2n_a 0 150f $ estimate: flash 3 and its wiring on A2, which nothing here reads
+
+* Flash 3's ladder, as in cells/flash4p.spice, because its current into the references sets the
+* span that every DAC level and threshold of the run scales with.
+xladder3 vrefn t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7 t3_8 t3_9 t3_10 t3_11 t3_12 t3_13 t3_14 t3_15 vrefp 0 ladder16
++ w=1.41
 cq2_1 q2_1 0 5f
 cq2_2 q2_2 0 5f
 cq2_3 q2_3 0 5f
@@ -100,7 +105,8 @@ end
 * Cycle 0 settles the stage and gives the span. Then one target is searched at a time, one trial
 * a cycle: the 15 static thresholds from comparator 8 outward (8, 7 .. 1, then 9 .. 15), then
 * comparator 8 on a rising and on a falling ramp. A search starts at a prior, steps away from it
-* by a stride that doubles until the other decision is seen, and bisects to a bracket of 1 mV.
+* by a stride that doubles until the other decision is seen, and bisects to a bracket of 1 mV
+* (the converter bench asks for 0.25 mV by replacing the resolution line below).
 * Each static window is +-60 mV around (k - 8)/8 of the span, each ramp window +-60 mV around
 * comparator 8's threshold. A target with one decision at both ends of its window, or without a
 * bracket after 14 trials, fails the run, and the run is bounded at 200 cycles. Four cycles
@@ -290,7 +296,7 @@ while cycle < limit
       let stride = 2 * stride
     end
     if (finished = 0) & (trials >= 14)
-      echo comparator $&k has no 1 mV bracket after 14 trials, target $&target
+      echo comparator $&k has no bracket of the resolution after 14 trials, target $&target
       set failed = 1
       break
     end

@@ -27,8 +27,8 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
        the 4-input comparators' taps of flash 2 by far more than the redundancy.
      - serious
      - A common-mode loop on A1 and A2 holds each output at vcm.
-     - Row cm_loop_stability; project row residue_cm_error at -40, 27 and 85 C (pending: 10.56 mV
-       at ff, -40 C against 10 mV).
+     - Row cm_loop_stability; project rows residue_cm_error and residue_cm2_error at -40, 27 and
+       85 C.
    * - 3
      - A plain transmission gate at 1.7 V, ss, -40 C is nearly off at mid-scale (425 kOhm per um),
        so the sampling time constant and its linearity fail.
@@ -46,7 +46,8 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
      - A 10.2-bit output word wraps or clips the positive peaks at gains of 8.5.
      - serious
      - 13-bit saturating output, table pins with 11 integer bits.
-     - Pending: datapath bench cases at full scale and over range.
+     - Row datapath_bench: the Icarus testbench's cases at full scale and over range with gains of
+       8.5 and 8.5, and with pins that drive the output into both saturation limits.
    * - 6
      - A first pair sized for a 6 mV offset loads the top plate so that alpha is 0.78, and a
        gain of 8 from the top plate gives 6.3 overall.
@@ -57,12 +58,12 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
      - res_high_po rises about 3% to 85 C, so a 6 ns time constant settles to 1% only at 41 ns.
      - serious
      - Time constant at most 5.4 ns at 85 C, R_L2 at most 9 kOhm at 0.6 pF.
-     - Row residue_settling at 85 C (schematic now, extracted core pending).
+     - Row residue_settling at 85 C on the extracted core.
    * - 8
      - The CPU estimate left out the model's block runs.
      - minor
-     - Per-comparator ramps of +-25 mV, the longest path budgeted.
-     - CI wall time recorded in the README.
+     - Thresholds searched once a run inside the clocked stages; the longest path budgeted.
+     - CI wall and CPU time recorded in the README.
    * - 9
      - At -1 dBFS the outer codes of flash 1 can be missed, and the fit becomes singular.
      - serious
@@ -71,8 +72,9 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
    * - 10
      - The model samples at the ideal instant while the transistors lag by about 0.25 ns.
      - serious
-     - Sampler delay and decision instants are model parameters from block runs.
-     - Pending: row model_agreement.
+     - Sampler delay and flash 1's decision instant are model parameters from the flash-1 block
+       run (doc/model.md).
+     - Row model_agreement at every corner.
    * - 11
      - A strobe that leads its sample by 0.1 ns leaves about 13 mV of kickback on the sample.
      - serious
@@ -82,7 +84,7 @@ it. A case whose part is not built yet is marked pending and is listed in ``sign
      - 15 comparators sized for 5 mV load A1 and A2 so that they miss 1% settling.
      - serious
      - A1's load budgeted at 0.6 pF, flash 3 may use a smaller pair, model gains read at the strobe.
-     - Row residue_settling (A1 with its real next stage); pending row model_agreement.
+     - Row residue_settling (A1 with its real next stage); row model_agreement.
    * - 13
      - A1's output pair, biased as first planned, gives a fully steered output (tail current x
        R_L2) of about 0.4 to 0.5 V at ss, -40 C, 1.7 V, below the 514 mV that a residue at the
@@ -119,7 +121,7 @@ Second round
 
 A reviewer with no part in the first circuits read them against the specification and the plan,
 worked from the recorded figures and reran the residue deck at ss, -40 C with the top plates
-saved. Cases 20 and 21 concern the real-number model, which is not built yet.
+saved. Cases 20 and 21 concern the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -171,13 +173,17 @@ saved. Cases 20 and 21 concern the real-number model, which is not built yet.
    * - 20
      - The model's threshold ramps of +-25 mV would miss thresholds pulled by 21 mV plus offset.
      - serious
-     - The flash bench searches +-60 mV inside the clocked flash; the model is not built yet.
-     - Pending: row model_agreement.
+     - The model's flash-1 block run searches each threshold within +-60 mV inside the clocked
+       stages, on each mismatch sample's own devices; flashes 2 and 3 take offsets drawn from the
+       measured per-tap sigma with the sample's seed (doc/model.md).
+     - Rows sndr_nyquist (5 samples at every corner) and model_agreement at every corner; a
+       threshold outside its window fails the run.
    * - 21
      - The model's block runs would not fit in CI.
      - serious
-     - The flash bench costs about 9 CPU-minutes a corner; the model is not built yet.
-     - Pending: CI time recorded in the README at the landing that adds the model.
+     - One block run a corner and sample gives the thresholds and the stage fits (2 to 4
+       CPU-minutes); the flash bench keeps only flash 2.
+     - CI wall and CPU time recorded in the README.
    * - 22
      - cells/s1_core.spice holds four ideal wire-estimate capacitors that LVS refuses.
      - minor

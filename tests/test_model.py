@@ -281,3 +281,9 @@ def test_compression_at_the_output():
     output = 7.0 * 0.05 - 40 * 0.05**3
     assert model.compression_pct(output, 7.0, -40.0) == pytest.approx(100 * 40 * 0.05**2 / 7, rel=1e-9)
     assert model.compression_pct(0.3, 7.0, 0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_flash1_deck_takes_the_resolution():
+    text = model.flash1_deck("* header\n", "* cells\n", resolution=0.25e-3)
+    assert "let resolution = 0.00025" in text.splitlines()
+    assert "let resolution = 1e-3" not in text.splitlines()

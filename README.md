@@ -102,6 +102,16 @@ Both commands set up their own Python environment in build/venv (NumPy from the 
 and the package from PyPI) and build the core's GDS first. `.ci/run` checks the tools and calls
 `make test`.
 
+Single parts, each one `signoff sim` of one bench at typical:
+
+| Target | What it runs |
+|---|---|
+| `make model` | the model's block runs and the model bench, two mismatch samples |
+| `make converter` | the converter bench: block runs, the model's calibration and one transistor record |
+| `make datapath` | the datapath's Icarus testbench and reset test |
+| `make flow` | the datapath through OpenROAD, timed at the slow and fast corners |
+| `make datasheet-plots` | the datasheet's plots from the last `signoff run` (needs matplotlib) |
+
 Longer sweeps, with their results recorded in doc/:
 
 | Target | What it runs | Recorded in |
@@ -119,12 +129,15 @@ this 23 GB machine out of memory, so keep `-j` at 4 or less for the whole-conver
 | Tool | Use |
 |---|---|
 | ngspice (45) | every bench |
-| sky130A under $PDK_ROOT | device models (libs.tech/combined), layers and rules |
-| KLayout's Python module ($PYTHON_EXE) | the layout script and its plot |
+| sky130A under $PDK_ROOT | device models (libs.tech/combined), layers and rules, sky130_fd_sc_hd Liberty |
+| KLayout's Python module ($PYTHON_EXE) | the layout script and the layout plots |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by signoff |
+| Icarus Verilog (13) | the real-number model and the datapath's testbench |
+| yosys (read_slang), OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) | the datapath's flow, flow/run.sh |
 | signoff | the project's sign-off: runs the benches at every corner and holds each figure to the specification's limits |
-| Python 3 with NumPy | calibration, measurements and bench post-processing (package bauvik) |
+| Python 3 with NumPy | calibration, model parameters, measurements and bench post-processing (package bauvik) |
 | pytest | tests of the package |
+| matplotlib | plots only (`pip install -e ".[plots]"`) |
 
 Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, signoff/pending, which holds what is not met or not built
@@ -137,12 +150,15 @@ yet.
 | cells/ | leaf blocks, one subcircuit a file: cgm_bias, s1_core, s2_array, res_amp2, bootstrap, unit_switch, strongarm, ladder16, flash4, prelatch, flash4p, clock_buf |
 | assembly/ | stage1, stage2 and bauvik_adc, connections only |
 | layout/ | the klayout.db script of the stage-1 core and the generator of its plot |
-| benches/ | ngspice decks and their shared parts |
-| bauvik/ | calibration, sine fit, SNDR and SFDR, record files, bench post-processing |
+| benches/ | ngspice decks and their shared parts, the model's block runs |
+| model/ | the real-number SystemVerilog model and its stand-alone top |
+| rtl/ | the fixed-point datapath |
+| flow/ | the datapath's OpenROAD flow script, configuration, constraints and timing scripts |
+| bauvik/ | calibration, sine fit, SNDR and SFDR, record files, the model's parameter fits, the command benches (model, converter, dac, datapath, noise), plots |
 | signoff/ | the converter's and the core's configurations, the locked limits and the pending list |
 | sweeps/ | the crossed-corner configuration and the generator of its table |
-| tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | amplifier, comparator, flash, layout, redundancy and corner notes, the design review table, notes on design failures (doc/notes) |
+| tests/ | pytest tests, the datapath's testbench (tests/datapath), test inputs in tests/cases, planted faults in tests/faults |
+| doc/ | datasheet, model, datapath, flow, amplifier, comparator, flash, layout, redundancy and corner notes, the design review table, notes on design failures (doc/notes) |
 
 ## Calibration
 

@@ -39,7 +39,7 @@ residues.
 
 | Parameter | Where it comes from |
 |---|---|
-| T1_1..T1_15 | the search inside the clocked stage, within +-60 mV of each ideal threshold, to a 1 mV bracket, with the neighbours' kickback, the real source and stage 2's switching |
+| T1_1..T1_15 | the search inside the clocked stage, within +-60 mV of each ideal threshold, with the neighbours' kickback, the real source and stage 2's switching; the bracket closes to 2 mV in the model bench and to 0.25 mV in the converter bench, which compares codes sample by sample |
 | t_f1 | comparator 8 searched again with the input slewing at 18.8 mV/ns through the sampling instant, rising and falling |
 | g1, c1, D1 (16 levels, so u1_k and D1_0) | A1's output as stage 2 samples it (98 ns) in every static cycle, against the input level and flash 1's code, fitted together by Gauss-Newton; every code appears on both sides of its thresholds, and the four cycles beyond full scale carry residues up to about 80 mV |
 | t_s | the ramp cycles of the decision-instant search, each against the static DAC level of its code |
