@@ -45,7 +45,10 @@ rinn inn_src inn 50
 
 .include converter.spice
 
-.options klu
+* A 1 TOhm shunt on every node gives the capacitor-only nodes a DC path, because with every
+* phase low at time zero the operating point failed and ngspice's transient fallback hung at
+* ff, 27 C. It leaks under 1 pA, nothing over 900 ns.
+.options klu rshunt=1e12
 .tran 0.5n 900n
 
 .control

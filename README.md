@@ -6,8 +6,11 @@ flash. Each stage samples on the bottom plates of 16 MIM units per side, the uni
 sub-DAC, and an open-loop residue amplifier of two degenerated PMOS pairs gives a stage gain near
 7. Flash 1 uses 4-input StrongARM comparators on a pre-distorted ladder; flashes 2 and 3, which
 sample the amplifier outputs, use a static preamplifier ahead of the latch so that the strobe does
-not kick the amplifiers. Gain and sub-DAC errors are removed digitally after a foreground
-calibration in Python.
+not kick the amplifiers. Gain and sub-DAC errors are removed after a foreground calibration in
+Python by a fixed-point SystemVerilog datapath (rtl/) with its coefficients on pins, which goes
+through the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model (model/), with
+its parameters from block runs of the circuits at each corner and mismatch sample, carries the
+long records. The datasheet is doc/datasheet.md.
 
 ```
 inp/inn --+--> S1 array (2 x 16 x 62.5 fF) --> A1 (x7) --+--> S2 array (2 x 16 x 15.6 fF) --> A2 (x7.4) --> flash 3 --> d3
