@@ -3,9 +3,9 @@ Bauvik flash-1 thresholds and decision instant inside the clocked stages 1 and 2
 * PLAN
 * Stage 1 runs behind the 50 ohm input sources on the converter's clocks at 10 MS/s, so flash 1
 * sees the sampler's bootstraps and unit switches, its ladder and the kickback of its 15
-* comparators. Stage 2 sits on A1 as in the converter. Its unit switches leave the references
-* as p1 falls, while flash 1 decides, and that moves flash 1's outer thresholds by about 10 mV
-* toward mid-scale at tt, so the stage cannot be left out. Every cycle is one trial: the level is
+* comparators. Stage 2 sits on A1 as in the converter, because without it flash 1's outer
+* thresholds come out about 10 mV further from mid-scale than in the converter at tt
+* (doc/notes/flash1-stage2-pull.md). Every cycle is one trial: the level is
 * set in the track phase, flash 1 strobes at 48 ns and the decision is read at 99.7 ns while the
 * transient is paused. Thresholds are absolute, at the differential source level.
 *

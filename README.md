@@ -29,15 +29,20 @@ bench simulates its extracted netlist (capacitance only). The core measures 189.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 92e442e (2026-12-20), that
+Every figure below is from one `.ci/run` on a clean clone of commit 0d194bc (2026-12-20), that
 is `signoff run signoff/bauvik.toml` and `signoff run signoff/s1_core.toml`. The stage-1 core is
-its extracted layout (capacitance only) and every other block its schematic; signoff's table calls
-such a row "met on the schematic". The real-number model, the converter bench with the model's
-coefficients and the datapath are not built, and their rows are on the pending list.
+its extracted layout (capacitance only) and every other block its schematic; signoff's table
+calls such a row "met on the schematic". Model rows come from the real-number model in Icarus,
+with its parameters from block runs at the same corner and mismatch sample. The datasheet
+(doc/datasheet.md) has the figures at each corner.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| converter_typical: peak error after calibration | at most 3 LSB | 0.96 LSB | tt | whole | met |
+| sndr_nyquist: corrected SNDR near Nyquist (model, 5 mismatch samples a corner) | at least 52 dB | 56.40 dB | ss, sample 2 | model | met |
+| sndr_stretch / sfdr_stretch (model) | at least 56 / 62 dB | 56.40 / 72.09 dB | ss | model | met (stretch, printed) |
+| converter_error: 64-sample record, corrected with the model's coefficients | at most 3 LSB | 0.81 LSB | ss | converter | met |
+| model_agreement: uncorrected codes, model against transistors | at most 1.5 LSB rms | 1.81 LSB | ss | converter | not met, pending |
+| converter_typical: peak error after calibration on a first record | at most 3 LSB | 0.92 LSB | tt | whole | met |
 | supply_current | at most 1 mA | 0.486 mA | tt | whole | met |
 | residue_gain | 6.5 to 8.5 | 6.82 to 7.09 | ff, -40 C / ss, 85 C | residue | met |
 | residue_settling (end-code steps) | at most 1% | 0.37% | ss, 85 C | residue | met |
@@ -45,49 +50,58 @@ coefficients and the datapath are not built, and their rows are on the pending l
 | cm_loop_stability | at least 60 deg | 66.3 deg | ss | cmloop | met |
 | comparator_offset (preamplified comparator, tap 15) | at most 10 mV sigma | 8.83 mV | ss, 30 samples | comparator | met |
 | bias_startup | at most 10 us | 0 us | every corner, -40 and 85 C | startup | met |
+| datapath_bench / datapath_reset (Icarus) | 0 / 0 | 0 / 0 | once | datapath | met |
+| datapath_setup_slack / _hold_slack (OpenROAD, sky130hd, 100 ns, slow and fast, 5% derate) | at least 0 ns | 22.08 / 0.159 ns | slow / fast | flow | met |
+| datapath_violations | 0 | 0 | once | flow | met |
 | residue_gain of the core alone (s1_core configuration) | 6.5 to 8.5 | 6.77 to 7.07 | ff, -40 C / ss, 85 C | core | met, with DRC, LVS and the layout fault |
 | comparator_offset_tap1 / _tap8 (project) | at most 10 mV sigma | 5.19 / 5.62 mV | ss, 30 samples | comparator | met |
 | comparator_decision (project) | at most 1.5 ns | 0.57 ns | ss | comparator | met |
-| strongarm_offset_tap15 / _tap1 / _tap8 (project) | at most 10 mV sigma | 7.55 / 9.27 / 4.60 mV | ss, ss, ff, 30 samples | strongarm | met |
+| strongarm_offset_tap15 / _tap1 / _tap8 (project) | at most 10 mV sigma | 7.63 / 9.37 / 4.60 mV | ss, ss, ff, 30 samples | strongarm | met |
 | strongarm_decision (project) | at most 1.5 ns | 1.42 ns | ss | strongarm | met |
-| flash1_threshold_error (project) | at most 7 mV | 5.38 mV | tt | flash | met |
-| flash2_threshold_error (project) | at most 6 mV | 4.39 mV | ss | flash | met |
+| flash1_threshold_error (project, model's flash-1 block run) | at most 7 mV | 5.62 mV | ff | converter | met |
+| flash2_threshold_error (project) | at most 6 mV | 4.49 mV | ss | flash | met |
 | a1_offset, mean and 3 sigma (project) | within 10.5 mV | -10.25 to 8.53 mV | ff, 30 samples | offset | met |
 | a2_offset, mean and 3 sigma (project) | within 14.5 mV | -11.77 to 10.14 mV | ff, 30 samples | offset | met |
 | a1_swing (project) | at least 0.8 V | 0.873 V | ss, -40 C | swing | met |
-| residue_cm_error, A1 (project) | at most 5 mV | 3.04 mV | ff, 85 C | residue | met |
-| residue_cm2_error, A2 (project) | at most 5 mV | 3.53 mV | ff, -40 C | residue | met |
+| a1_compression at 300 mV output (project, model fit) | at most 1% | 1.58% | ss | converter | not met, pending |
+| residue_cm_error / residue_cm2_error (project) | at most 5 mV | 4.03 / 3.61 mV | ss, 85 C / ff, -40 C | residue | met |
 | sampler_delay (project) | at most 0.3 ns | 0.277 ns | ss, 85 C | sampler | met |
 | strobe_lag_min / _max (project) | 0.1 to 0.3 ns | 0.159 / 0.241 ns | ff / ss | clock | met |
+| stage1_unit_error (project) | within 3.7 mV | -0.20 mV | tt | dac | met |
 
 The verdicts were SIGNOFF OPEN for the converter, with every failing item on the pending list,
-and SIGNOFF PASS for the stage-1 core. The project rows of flash threshold error and amplifier
-offset take their limits from the redundancy budget in doc/redundancy.md, which closes both stages
-with 7 to 9 mV of margin at the locked corners. signoff noted that the residue bench's operating
-point converged only through ngspice's transient fallback, which can leave a node unsettled. The
-bench's gains agree with the core bench's within 1%, and the cause was not chased further.
+and SIGNOFF PASS for the stage-1 core. The planted faults were caught: a start-up gate on the
+wrong bias net (bias_startup), a stage-1 unit on swapped references (stage1_unit_error; in a
+dac run at tt on a patched copy the unit weight that the model takes fell from 36.9 to 5.7 mV),
+w2 with the wrong fixed-point shift
+(datapath_bench) and a missing strap row in the core's layout (LVS).
 
-The same whole-converter run gave a corrected SNDR of 58.2 dB and a raw SNDR of 42.3 dB on the
-64-sample test record (-1 dBFS, 31 cycles), calibrated on the first record. Its transient is
-noiseless: the SNDR holds quantization and distortion but no thermal noise. The raw SNDR assumes
-stage gains of 8, so it is low at the gains of about 7 that the redundancy takes. The converter
-drew 0.511 mA from vrefp for its three ladders and the sub-DACs, which the supply row leaves out.
-The runs at ss and ff, with mismatch and at the crossed corners are in doc/corners.md and
-doc/redundancy.md. Six rows missed at one or more crossed corners (a residue gain of 6.48 at ss
-with low passives, flash and StrongARM errors at sf, -40 C and ff, -40 C, and A2's common mode at
-sf), and they are on the pending list.
+The model and the transistors agree within the row at tt and ff but not at ss, where two of the
+64 samples lie within 0.6 mV of a flash-1 threshold at the decision instant and fall on the other
+side, 10 LSB each (doc/notes/model-agreement.md). A1's compression at 300 mV output, from the
+cubic term of the model's fit, is 1.06 to 1.58% against the 1% that the architecture aims at.
+Both stand on the pending list, as do the misses at the crossed corners (doc/corners.md).
 
-That `.ci/run` took 18 min 50 s on 8 cores (1129 s in `make test`) and 103 CPU-minutes in
-all (102.6 min user and 0.9 min system time of the processes it waited for). On a 2-core machine
-that is about 52 minutes of each core, inside CI's 120 minutes. The whole bench took 13.5
-minutes of it.
+The whole-converter run at typical gave a corrected SNDR of 57.9 dB and a raw SNDR of 42.4 dB
+on its 64-sample test record, calibrated on its own first record, and the converter drew 0.522
+mA from vrefp for its three ladders and the sub-DACs, which the supply row leaves out. Its
+transient is noiseless.
 
-![Spectrum of the test record](doc/plots/whole_spectrum.png)
-![Sine fit residual of the corrected test record](doc/plots/whole_error.png)
+That `.ci/run` took 39 min 10 s on 8 cores (2350 s in `make test`) and 274 CPU-minutes in all
+(272.9 min user and 1.6 min system time of the processes it waited for), of which the model
+bench's fifteen mismatch runs and the converter bench's three corners take the most. That is
+well above the 200 CPU-minutes that keep a 2-core machine inside CI's 120 minutes: on two cores
+the run would take about 137 minutes of each core, so it misses that aim, which stands on the
+pending list (ci_cpu_time). An earlier `.ci/run` of commit 35209ce failed on one residue run that
+hung at ff, 27 C (doc/notes/residue-operating-point.md).
 
-The two plots are generated by `make plots` (bauvik/plots.py, with matplotlib) from the records
-that `make whole` leaves; the committed ones are from a `make whole` run of 2026-12-20 on the same
-circuits, which printed the same figures as the CI run above.
+![Spectrum of the model's test record](doc/plots/model_spectrum.png)
+![SNDR against corner](doc/plots/sndr_corners.png)
+
+The datasheet's plots are generated by `make datasheet-plots` (bauvik/datasheet_plots.py, with
+matplotlib) from the run folders of the CI run above. The whole bench's plots
+(doc/plots/whole_spectrum.png and whole_error.png, `make plots`) are from an earlier `make
+whole` run on the circuits before the present flash-1 ladder.
 
 ## Running
 

@@ -31,6 +31,17 @@ whole-mismatch-tt, were killed for lack of memory while eight whole-converter ru
 machine with the crossed sweep. The ss figures are from the nominal run of make
 whole-mismatch-ss, which is the same deck at the same corner.
 
+These runs are from the circuits before flash 1's ladder was pre-distorted a third and fourth
+time (doc/notes/flash1-stage2-pull.md) and have not been repeated. The converter bench now runs
+the whole converter at every corner in CI, on one 64-sample record corrected with the model's
+coefficients (`.ci/run` of commit 0d194bc):
+
+| Corner | Peak error (LSB) | Corrected SNDR (dB) | Raw SNDR (dB) | Model against transistors (LSB rms) | Flash-1 threshold error (mV) |
+|---|---|---|---|---|---|
+| tt | 0.64 | 58.61 | 42.33 | 1.44 | 2.5 |
+| ss | 0.81 | 58.50 | 40.92 | 1.81 | 5.5 |
+| ff | 0.67 | 59.01 | 41.61 | 0.33 | 5.6 |
+
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench at seven corners of sweeps/crossed.toml, which
@@ -45,6 +56,11 @@ samples, more than one run a corner needs, because that is what found the Strong
 sf, -40 C. The seven flash runs were started side by side from configurations that include
 sweeps/crossed.toml, to save time, and so were the repeated residue runs at sf and at ss with low
 passives.
+
+The flash-1 figures of this sweep come from the flash bench as it then stood, which measured
+flash 1 on stage 1 alone and before its ladder was pre-distorted a third and fourth time. The
+flash bench now measures flash 2 only, and `make crossed` runs the model's flash-1 block run
+(bench model_flash1) for flash 1 instead; the sweep has not been run again since.
 
 | Row | Limit | ss_85C_1v70 | ff_n40C_1v90 | ff_85C_1v70 | sf_n40C_1v70 | fs_n40C_1v70 | ss_n40C_1v70_rclow | ff_85C_1v90_rchigh |
 |---|---|---|---|---|---|---|---|---|

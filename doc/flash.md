@@ -4,7 +4,7 @@ Flash 1's thresholds are measured by the model's flash-1 block run (benches/mode
 which the converter bench runs at every corner and which holds the row flash1_threshold_error.
 It is stage 1 behind the 50 ohm input sources with stage 2 on A1, on the converter's clocks at
 10 MS/s, so each comparator works with its 14 neighbours, its real source and ladder impedances,
-and stage 2's switching on the references. Its search is in doc/model.md, and the section With
+and stage 2 on A1. Its search is in doc/model.md, and the section With
 stage 2 on A1 below has its results.
 
 The flash bench (benches/flash.sp) finds the 15 thresholds of flash 2 inside the clocked
@@ -127,3 +127,37 @@ at tt (18:25 and 18:52 UTC), agreed within 0.5 mV on flash 1 but differed by up 
 because A1's output common mode at the sampling instant depends on the residues of the preceding
 cycles and so on the order of the trials. Flash 2's figures therefore carry about 2 mV of spread
 from the search itself.
+
+## With stage 2 on A1
+
+Flash 1 is now measured by the model's flash-1 block run, which carries stage 2 on A1 and flash
+3's ladder on the references as the converter does. With stage 2 on A1, flash 1's outer
+thresholds sit about 10 mV closer to mid-scale at tt than on stage 1 alone
+(doc/notes/flash1-stage2-pull.md), so the ladder was
+pre-distorted twice more from this run with python3 -m bauvik.ladder, to the lengths 0.63, 0.5,
+0.56, 0.63, 0.715, 0.77, 0.805 and 0.83 um. Errors in mV from the converter bench's block runs
+in the `.ci/run` of commit 0d194bc (2026-12-20, brackets of 0.25 mV, schematic with the extracted
+stage-1 core):
+
+| Comparator | tt | ss | ff |
+|---|---|---|---|
+| 1 | -2.50 | -5.37 | 5.50 |
+| 2 | -1.38 | -5.25 | 5.62 |
+| 3 | -1.00 | -3.37 | 3.75 |
+| 4 | -1.12 | -1.12 | 1.38 |
+| 5 | -1.00 | 1.00 | 0.00 |
+| 6 | -0.88 | 0.62 | -0.62 |
+| 7 | -0.75 | 0.50 | -0.75 |
+| 8 | -0.12 | 0.12 | -0.12 |
+| 9 | 0.88 | -0.13 | 0.62 |
+| 10 | 0.75 | -1.25 | 0.50 |
+| 11 | 0.88 | -0.88 | -0.12 |
+| 12 | 1.00 | 0.75 | -1.50 |
+| 13 | 0.62 | 3.00 | -3.63 |
+| 14 | 1.25 | 5.38 | -5.50 |
+| 15 | 2.38 | 5.50 | -5.38 |
+
+The reference spans were 589.6, 590.6 and 588.2 mV, and the runs took 77, 87 and 83 cycles.
+The outer errors now have opposite signs at ss and ff, about 5.5 mV each way, which is the
+centring that the ladder calculation aims at; the row flash1_threshold_error (at most 7 mV) holds
+them.

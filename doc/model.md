@@ -39,7 +39,7 @@ residues.
 
 | Parameter | Where it comes from |
 |---|---|
-| T1_1..T1_15 | the search inside the clocked stage, within +-60 mV of each ideal threshold, with the neighbours' kickback, the real source and stage 2's switching; the bracket closes to 2 mV in the model bench and to 0.25 mV in the converter bench, which compares codes sample by sample |
+| T1_1..T1_15 | the search inside the clocked stage, within +-60 mV of each ideal threshold, with the neighbours' kickback, the real source and stage 2 on A1; the bracket closes to 2 mV in the model bench and to 0.25 mV in the converter bench, which compares codes sample by sample |
 | t_f1 | comparator 8 searched again with the input slewing at 18.8 mV/ns through the sampling instant, rising and falling |
 | g1, c1, D1 (16 levels, so u1_k and D1_0) | A1's output as stage 2 samples it (98 ns) in every static cycle, against the input level and flash 1's code, fitted together by Gauss-Newton; every code appears on both sides of its thresholds, and the four cycles beyond full scale carry residues up to about 80 mV |
 | t_s | the ramp cycles of the decision-instant search, each against the static DAC level of its code |
@@ -79,3 +79,30 @@ when the preamplified comparator changes. A nominal run draws nothing.
   the architecture note asks; the noise bench's estimate of the amplifier's share is in the
   results of the README.
 - The cubic term of A2 comes from residues within about +-40 mV and is a weak estimate.
+
+## Records and results
+
+The model bench (`python3 -m bauvik.model`, bench model) converts a calibration record of 4096
+samples holding 223 cycles at -0.35 dBFS, fits the correction to it, and converts a test record
+of 4096 samples holding 2039 cycles (4.98 MHz) at -1 dBFS, each with its own noise seed. It prints
+the corrected and raw SNDR and SFDR of the test record and the fitted parameters. The converter
+bench (`python3 -m bauvik.converter`) calibrates the model in the same way and corrects the
+transistors' 64-sample record (31 cycles, -1 dBFS) with those coefficients. It also runs that
+record through the model with the noise off and compares the uncorrected codes sample by sample.
+
+Figures from the `.ci/run` of commit 0d194bc (2026-12-20), model with parameters from block runs
+on the schematic with the extracted stage-1 core:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| corrected SNDR, 5 mismatch samples (dB) | 57.79 to 59.02 | 56.40 to 58.20 | 57.57 to 58.55 |
+| corrected SFDR, 5 mismatch samples (dB) | 77.6 to 78.8 | 72.1 to 74.4 | 77.1 to 79.7 |
+| A1 gain, A2 gain, nominal | 7.03, 7.43 | 6.91, 7.31 | 6.91, 7.30 |
+| sampler delay, flash-1 decision instant (ns) | -0.095, 0.86 | -0.089, 1.10 | -0.088, 0.70 |
+| model against transistors, uncorrected (LSB rms) | 1.44 | 1.81 | 0.33 |
+
+A mismatch sample lowers A1's gain by about 3% against the nominal run. The kit's mismatch
+switch seems to move the devices' mean as well as their spread: a lone nfet_01v8 (W 1, L 0.15 um,
+0.9 V on gate and drain, tt) drew 44.0 and 44.1 uA with the headers of samples 1 and 2 and
+32.9 uA with the nominal header (hand runs of ngspice, 2026-12-20). The comparator and offset
+benches, which take a sigma about the mean, are not moved by it.

@@ -15,10 +15,14 @@ levels of +-505 to +-525 mV, by hand, tt) put threshold 15 between 510 and 515 m
 between -515 and -510 mV, where the block run gave 524.9 and -525.4 mV. The previous sample's
 level made no difference. Flashes 2 and 3 on their strobes and ladders, added to the block run,
 changed nothing once the span was accounted for. Stage 2 on A1, added in their place, moved
-threshold 15 to 515.2 mV and threshold 1 to -515.7 mV, within 1 mV of the converter. Stage 2's
-unit switches leave the references as p1 falls, 0.5 ns after the sampling edge, while flash 1's
-StrongARMs with their delayed release are still integrating, and that pulls the outer
-thresholds toward mid-scale.
+threshold 15 to 515.2 mV and threshold 1 to -515.7 mV, within 1 mV of the converter.
+
+The path is not settled. The bench's reference nodes stay within 0.02 mV from 47.5 to 52 ns
+while flash 1 decides (the converter bench's tt flash-1 deck from the .ci/run of commit 0d194bc,
+rerun by hand for six cycles with a wrdata of vrefp, vrefn and comparator 15's latch nodes), so
+the pull does not come through them. Stage 2 also loads the clock buffer's phase outputs, which
+flash 1's strobe and the sampler share. We have not compared the clock edges or the ladder taps
+of the two runs.
 
 With stage 2 present the errors against (k - 8)/8 of the span were at most 2.5 mV at tt and
 3 mV at ss, but 10.5 mV at ff (comparators 1, 2, 14 and 15), above the 7 mV of the
@@ -34,5 +38,4 @@ flash1_threshold_error row.
   0.79, 0.5, 0.57, 0.67, 0.775, 0.865, 0.91, 0.915 um to 0.59, 0.5, 0.555, 0.635, 0.725, 0.77,
   0.83, 0.835 um. The block run then gave the errors in doc/flash.md.
 
-The reference disturbance itself is left in place. Holding stage 2's switches until flash 1 has
-decided would remove it, at the cost of a clock-buffer change that we have not made.
+The pull itself is left in place, since its path is not found.
