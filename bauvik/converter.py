@@ -15,7 +15,7 @@ import numpy as np
 
 from bauvik import model
 from bauvik.calibration import correct, ideal_coefficients
-from bauvik.capture import CaptureError, capture, read_table, residue_peak
+from bauvik.capture import PERIOD, SAMPLE_INSTANT, CaptureError, capture, read_table, residue_peak
 from bauvik.noise import NoiseError
 from bauvik.records import Record, write_record
 from bauvik.sine import peak_error_lsb, sndr_db
@@ -27,10 +27,10 @@ RECORD = {"samples": 64, "cycles": 31, "amplitude": 0.5348}
 
 
 def record_deck(header, netlist):
-    frequency = RECORD["cycles"] / (RECORD["samples"] * model.PERIOD)
-    start = model.SAMPLE_INSTANT + LEAD * model.PERIOD
+    frequency = RECORD["cycles"] / (RECORD["samples"] * PERIOD)
+    start = SAMPLE_INSTANT + LEAD * PERIOD
     amplitude = RECORD["amplitude"]
-    stop = model.sample_ns(LEAD + RECORD["samples"]) + 100
+    stop = 1e9 * (SAMPLE_INSTANT + (LEAD + RECORD["samples"]) * PERIOD) + 100
     wave = f"{amplitude / 2}*sin(2*pi*{frequency:.9g}*(time - {start:.9g}))"
     body = model.include_paths((model.ROOT / "benches" / "converter_record.spice").read_text(),
                                model.ROOT / "benches")

@@ -16,7 +16,6 @@ from pathlib import Path
 import numpy as np
 
 from bauvik.calibration import correct, fit, ideal_coefficients
-from bauvik.capture import PERIOD, SAMPLE_INSTANT, CaptureError, capture, read_table
 from bauvik.noise import BOLTZMANN, NoiseError, sampling_units
 from bauvik.records import read_record
 from bauvik.sine import sfdr_db, sndr_db
@@ -25,10 +24,6 @@ ROOT = Path(__file__).resolve().parent.parent
 COMPARATORS = 15
 STEP = 0.075  # V, flash and DAC step at the nominal references
 SLOPE = 0.0188  # V/ns, full-scale sine at 5 MHz through zero
-
-# A1 is read as stage 2 samples it and A2 as flash 3 strobes, on the chain run's 2 ns grid
-A1_READ = 50e-9
-A2_READ = 100e-9
 
 # Records of the model bench
 CALIBRATION = {"samples": 4096, "cycles": 223, "amplitude": 0.5766}  # -0.35 dBFS
@@ -47,39 +42,6 @@ PRELATCH_SIGMA_MV = {
 
 class ModelError(RuntimeError):
     pass
-
-
-# LEVEL PLAN OF THE DAC RUN
-
-@dataclass(frozen=True)
-class Level:
-    kind: str  # warm, centre or gain
-    volts: float  # differential input at the sampling instant
-
-
-def dac_plan():
-    """Warm-up, the centre of every stage-1 code and two more points in code 8."""
-    plan = [Level("warm", 0.0), Level("warm", 0.3), Level("warm", -0.3)]
-    plan += [Level("centre", (2 * code - 15) * STEP / 2) for code in range(16)]
-    return plan + [Level("gain", 0.0125), Level("gain", 0.0625)]
-
-
-def sample_ns(index):
-    return 1e9 * (SAMPLE_INSTANT + index * PERIOD)
-
-
-def input_sources(plan):
-    """PWL input sources behind 50 ohm; each level is set in the previous amplify phase."""
-    points = [(0.0, plan[0].volts)]
-    for index, level in enumerate(plan[1:], start=1):
-        instant = sample_ns(index)
-        points += [(instant - 29, points[-1][1]), (instant - 28, level.volts)]
-    lines = []
-    for name, sign in (("inp", 1), ("inn", -1)):
-        pairs = " ".join(f"{time:.3f}n {0.9 + sign * volts / 2:.6f}" for time, volts in points)
-        lines.append(f"v{name} {name}_src 0 pwl({pairs})")
-        lines.append(f"r{name} {name}_src {name} 50")
-    return "\n".join(lines) + "\n"
 
 
 # DECKS
@@ -134,23 +96,6 @@ def unit_size(netlist, cell):
     return units[0], len(units) // 2
 
 
-def chain_deck(header, netlist, plan):
-    (unit1, count1), (unit2, count2) = unit_size(netlist, "s1_core"), unit_size(netlist, "s2_array")
-    if count1 != 16 or count2 != 16:
-        raise ModelError(f"arrays hold {count1} and {count2} units a side, not 16")
-    stop = sample_ns(len(plan)) + 100
-    body = include_paths((ROOT / "benches" / "model_chain.spice").read_text(), ROOT / "benches")
-    return "\n".join([
-        "Bauvik model block run: the chain at set input levels",
-        header.rstrip(),
-        netlist.rstrip(),
-        f".param unitw1={unit1[0]} unitl1={unit1[1]} unitw2={unit2[0]} unitl2={unit2[1]}",
-        input_sources(plan).rstrip(),
-        f".tran 2n {stop:.1f}n 0 10n",
-        body,
-    ])
-
-
 RESOLUTION_LINE = "let resolution = 1e-3"
 
 
@@ -166,14 +111,6 @@ def flash1_deck(header, netlist, resolution=1e-3):
 
 
 # FITS
-
-def value_at(table, column, instant):
-    time = table["time"]
-    index = int(np.argmin(np.abs(time - instant)))
-    if abs(time[index] - instant) > 1e-12:
-        raise ModelError(f"no table point at {instant * 1e9:.2f} ns")
-    return float(table[column][index])
-
 
 def solve_cubic(output, gain, cubic):
     """Residue r with gain r + cubic r^3 = output, by Newton from the linear guess."""
@@ -287,44 +224,6 @@ def mismatch_sample(header):
     first = header.splitlines()[0] if header else ""
     match = re.search(r"\bsample\s+(\d+)", first)
     return int(match.group(1)) if match else 0
-
-
-@dataclass
-class Chain:
-    counts: np.ndarray
-    a1: list
-    a1_cm: list
-    top: list
-    a2: list
-    a2_cm: list
-    span: float
-    unit1_ff: float
-    unit2_ff: float
-
-
-def chain_run(folder, header, netlist, vdd, plan):
-    """The whole converter at the plan's input levels, read at each sample's instants."""
-    text = run_ngspice(folder, "chain", chain_deck(header, netlist, plan))
-    capacitance = printed(text, ["cunit1_ff", "cunit2_ff"])
-    table = read_table(folder / "chain.txt")
-    counts, unsteady = capture(table, vdd, 0, len(plan))
-    if unsteady:
-        raise ModelError(f"{unsteady} code bits of the chain run were not steady in their windows")
-
-    def read(column, delay):
-        return [value_at(table, column, SAMPLE_INSTANT + n * PERIOD + delay) for n in range(len(plan))]
-
-    return Chain(
-        counts=counts,
-        a1=read("a1d", A1_READ),
-        a1_cm=read("a1c", A1_READ),
-        top=read("topd", A1_READ),
-        a2=read("a2d", A2_READ),
-        a2_cm=read("a2c", A2_READ),
-        span=float(np.mean(table["span"][table["time"] > 100e-9])),
-        unit1_ff=capacitance["cunit1_ff"],
-        unit2_ff=capacitance["cunit2_ff"],
-    )
 
 
 @dataclass
@@ -539,7 +438,7 @@ def main():
         parameters.write(params)
         binary = build_model(folder)
         _, results = model_bench(folder, binary, params, parameters.figures["mismatch_sample"])
-    except (KeyError, OSError, ValueError, CaptureError, NoiseError, ModelError, subprocess.TimeoutExpired) as error:
+    except (KeyError, OSError, ValueError, NoiseError, ModelError, subprocess.TimeoutExpired) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     print("Model figures: SystemVerilog model in Icarus with parameters from this corner's block runs.")

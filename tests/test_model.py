@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bauvik import converter, model
+from bauvik import converter, dac, model
 from bauvik.calibration import correct, fit, ideal_coefficients
 from bauvik.records import Record
 from bauvik.sine import sndr_db
@@ -215,10 +215,10 @@ def pwl_value(sources, time_ns, name="vinp"):
 
 
 def test_input_levels_hold_at_each_sampling_instant():
-    plan = model.dac_plan()
-    sources = model.input_sources(plan)
+    plan = dac.dac_plan()
+    sources = dac.input_sources(plan)
     for index, level in enumerate(plan):
-        instant = model.sample_ns(index)
+        instant = dac.sample_ns(index)
         for offset in (0, -20):
             positive = pwl_value(sources, instant + offset)
             negative = pwl_value(sources, instant + offset, "vinn")

@@ -53,7 +53,7 @@ A1's input offset and the sub-DAC's own offset are one parameter, D1_0, because 
 sees only their sum. The parameter o1 stays at zero.
 
 A separate command bench, dac (python3 -m bauvik.dac), runs the whole converter at the centre
-of every stage-1 code (benches/model_chain.spice) and fits the same stage-1 equations. It holds
+of every stage-1 code (benches/dac_chain.spice) and fits the same stage-1 equations. It holds
 the row stage1_unit_error and is the short bench that the planted unit fault aims at.
 
 ## Mismatch

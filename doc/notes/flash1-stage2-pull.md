@@ -20,7 +20,10 @@ threshold 15 to 515.2 mV and threshold 1 to -515.7 mV, within 1 mV of the conver
 The path is not settled. The bench's reference nodes stay within 0.02 mV from 47.5 to 52 ns
 while flash 1 decides (the converter bench's tt flash-1 deck from the .ci/run of commit 0d194bc,
 rerun by hand for six cycles with a wrdata of vrefp, vrefn and comparator 15's latch nodes), so
-the pull does not come through them. Stage 2 also loads the clock buffer's phase outputs, which
+the pull does not come through them. The same deck at ss, rerun by hand for eight cycles, shows
+the same: the span stays within 0.01 mV, comparator 8's latch splits at 49.7 to 50.2 ns on its
+near-threshold trials, 0.3 ns ahead of the DAC step at 50.5 ns, and A1's output moves by less
+than 0.3 mV between 90.5 and 97.5 ns. Stage 2 also loads the clock buffer's phase outputs, which
 flash 1's strobe and the sampler share. We have not compared the clock edges or the ladder taps
 of the two runs.
 
