@@ -132,8 +132,8 @@ XRCP_1 outp rcp1 vss sky130_fd_pr__res_high_po w=0.35 l=108 $ 212k sense: 4% loa
 XRCP_2 rcp1 cms vss sky130_fd_pr__res_high_po w=0.35 l=108 $ sense unit
 XRCN_1 outn rcn1 vss sky130_fd_pr__res_high_po w=0.35 l=108 $ 212k, matches RCP
 XRCN_2 rcn1 cms vss sky130_fd_pr__res_high_po w=0.35 l=108 $ sense unit
-XME1 mirror cmi tail vss sky130_fd_pr__nfet_01v8 L=6 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long L: low gm sets the loop crossover
-XME2 control vcm tail vss sky130_fd_pr__nfet_01v8 L=6 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches ME1
+XME1 mirror cmi tail vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.5: low gm sets the crossover; 8 um2 keeps the gate pole on cms far above it
+XME2 control vcm tail vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches ME1
 XMET tail nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the nbias diode, 2.8 uA: sets the crossover
 XMEL1 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2: CM offset under 4 mV sigma
 XMEL2 control mirror vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MEL1

@@ -274,3 +274,9 @@ and listed in ``signoff/pending``.
      - The table gives the measured total; the split is measured in both modes.
      - Pending for the low-power mode; the whole bench prints the 10 MS/s supply and reference
        currents.
+   * - 32
+     - The cmloop bench's ideal break drove the error amplifier's gate itself, which hid that
+       gate's pole on cms; A2 had 53.6 deg at ss.
+     - serious
+     - Double injection; smaller error-amplifier input pairs.
+     - Row cm_loop_stability; project row cm_loop_method_error.

@@ -20,7 +20,7 @@ TAIL2 = dict(w=4.0, l=1.0, fingers=28)
 SWITCH = dict(w=8.0, l=0.15, fingers=2)
 INJECT = dict(w=10.0, l=2.0, fingers=4)
 MIRROR = dict(w=2.0, l=4.0)
-ERROR_IN = dict(w=3.0, l=6.0)
+ERROR_IN = dict(w=2.0, l=4.0)
 ERROR_TAIL = dict(w=3.0, l=2.0)
 
 # ARRAY GRID
@@ -608,7 +608,7 @@ def draw_error_amp(x0, y0):
     me2 = mos_row(me1.x1 + 2.0, y, False, w, l, ["tail", "control"], "vcm", "down", False, "right")
     w, l = ERROR_TAIL["w"], ERROR_TAIL["l"]
     met = mos_row(me2.x1 + 2.6, y, False, w, l, ["tail", "vss"], "nbias", "down", False, "right")
-    box = (x0 + RING, y0 + RING, met.x1 + 1.1, y + ERROR_IN["w"] + 1.0)
+    box = (x0 + RING, y0 + RING, met.x1 + 1.1, y + max(ERROR_IN["w"], ERROR_TAIL["w"]) + 1.0)
     tap_ring(*box, ntap=False)
     levels = track_levels(box[3] + RING, True, ["tail", "vss", "mirror", "control"])
     for row in (me1, me2, met):
@@ -630,8 +630,10 @@ def draw_error_amp(x0, y0):
         gates[row.gate_net] = (row.gate[0], gy)
 
     # mirror load
+    # Its control strip stands over ME2's, so that its gate column clears every input strip.
     ym = levels["control"] + 0.8 + 0.18 + RING + 1.2
-    mel = mos_row(x0 + 3.0, ym, True, MIRROR["w"], MIRROR["l"], ["mirror", "vdda", "control"], "mirror", "up", False)
+    mel_x = me2.x[1] - SD / 2 - 2 * (MIRROR["l"] + SD)
+    mel = mos_row(mel_x, ym, True, MIRROR["w"], MIRROR["l"], ["mirror", "vdda", "control"], "mirror", "up", False)
     mbox = (mel.x0 - 0.5, ym - 1.2, mel.x1 + 1.1, ym + MIRROR["w"] + 1.2)
     tap_ring(*mbox, ntap=True)
     for j, net in ((0, "mirror"), (2, "control")):
@@ -640,7 +642,7 @@ def draw_error_amp(x0, y0):
     via(mel.gate[0], levels["mirror"], "met1", "met2")
     y_vdda = mbox[3] + RING + 0.8
     strip(mel, 1, y_vdda)
-    hwire("met2", mbox[0] - RING / 2, mbox[2] + RING / 2, y_vdda, 0.3)
+    hwire("met2", min(box[0], mbox[0]) - RING / 2, mbox[2] + RING / 2, y_vdda, 0.3)
     for x in (mbox[0] - RING / 2, mbox[2] + RING / 2):
         vwire("met1", x, mbox[3] + RING, y_vdda, 0.41)
         via(x, y_vdda, "met1", "met2")

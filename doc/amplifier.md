@@ -69,19 +69,23 @@ The bench swing (benches/swing.sp, project row a1_swing, at least 0.8 V) overdri
 
 ## Output CM loop
 
-Two 212 kOhm sense resistors (w 0.35 um) take the output CM into cms. The error amplifier compares cmi with vcm in a pair of long NMOS devices (W 3 um, L 6 um) over a PMOS mirror (W 2 um, L 4 um) and drives the gates of two PMOS current sources (W 40 um, L 2 um) into the outputs. A rise at cmi raises the control node and cuts the injected current. The dominant pole is at the control node, where a 1.0 pF MIM to vdda adds to the injectors' gates. The tail takes half the nbias current (2.8 uA), which keeps the crossover at 1 to 4 MHz, well below the output CM pole (about 25 MHz by hand). A2 uses 424 kOhm sense resistors, a quarter of the nbias current and 1.2 pF.
+Two 212 kOhm sense resistors (w 0.35 um) take the output CM into cms. The error amplifier compares cmi with vcm in a pair of NMOS devices at W/L = 0.5 (W 2 um, L 4 um) over a PMOS mirror (W 2 um, L 4 um) and drives the gates of two PMOS current sources (W 40 um, L 2 um) into the outputs. A rise at cmi raises the control node and cuts the injected current. The dominant pole is at the control node, where a 1.0 pF MIM to vdda adds to the injectors' gates. The tail takes half the nbias current (2.8 uA), which keeps the crossover at 1 to 4 MHz, well below the output CM pole (about 25 MHz by hand). A2 uses 424 kOhm sense resistors, a quarter of the nbias current, 1.2 pF and a smaller input pair (W 1.5 um, L 3 um).
 
-The loop gain is T = -v(cms)/v(cmi) with the break at cms/cmi. Its DC value is 160 to 640. The loop integrates the CM error over the whole cycle, so any disturbance that repeats every cycle is averaged into the CM that the next stage samples. Stage 2's sampler used to be such a disturbance: its bootstraps charged from A1's outputs when stage 2 started to track, a dip of up to 150 mV that left the CM 8 to 11 mV high at stage 2's sampling instant. Stage 2's gates now come from one bootstrap charged from vcm (see the note on A1's output CM at stage 2's sampling instant).
+The input pair's gate capacitance loads cms, which the sense resistors drive from half their value, so it sets a pole inside the loop. The pair is therefore no larger than its CM offset needs (see the note on the CM loops' sense pole). The output CM offset from mismatch is 1.93 mV sigma in A1 and 3.23 mV in A2 (30 samples at tt, operating point of A1 and A2 with cgm_bias, a development deck run by signoff sim on 2026-12-22, extracted stage-1 core). A1's figure moves flash 2's outer thresholds by twice its size. A2's moves only flash 3's, where 6.5 mV sigma is under a tenth of its 75 mV step.
+
+The cmloop bench breaks each loop at cms/cmi and takes its gain by double injection (Middlebrook): one AC run with a series voltage at the break gives Tv = -v(cms)/v(cmi), one with a current into the break gives Ti from the currents on its two sides, and T = (Tv Ti - 1)/(Tv + Ti + 2). Both sides stay loaded as in the closed loop, so the input pair's capacitance stays on cms. A reference loop of two transconductors with RC loads on both sides of its break runs in the same deck, and its measured margin must match its closed form within 0.1 deg (project row cm_loop_method_error). At ss the loop gain at 100 Hz is about 250 for both loops. The loop integrates the CM error over the whole cycle, so any disturbance that repeats every cycle is averaged into the CM that the next stage samples. Stage 2's sampler used to be such a disturbance: its bootstraps charged from A1's outputs when stage 2 started to track, a dip of up to 150 mV that left the CM 8 to 11 mV high at stage 2's sampling instant. Stage 2's gates now come from one bootstrap charged from vcm (see the note on A1's output CM at stage 2's sampling instant).
 
 In the converter's residue bench, with the real stage 2, flashes and clock buffer, A1's output CM at stage 2's sampling instant is within 2.91 mV of vcm at every corner and at -40, 27 and 85 C, and A2's at flash 3's strobe within 4.47 mV (signoff sim residue, 2026-12-20, extracted stage-1 core). A2's larger figure comes from nbias and pbias, which move when A1 swings to an end code (see the note on A2's output CM and the bias lines).
 
-The phase margins below are from signoff sim cmloop (2026-12-20, extracted stage-1 core): stage 1 and stage 2 assemblies with flash 2 and flash 3 (flash4p) as loads. Both stages are held in track, and the sense is continuous, so the AC run sees the loop as it works. Note that an operating point cannot hold a bootstrapped gate, so at ss the DC gate of stage 2's sampler sits near 1.5 V and A1 barely sees the sampler's capacitors; a development copy of the deck with that gate held at 2.4 V gave A1 70.1 deg instead of 72.3 deg at ss (schematic, before the change to stage 2's gate drive). A2 drives no sampler, and its margin is the worse one.
+The phase margins below are from signoff sim cmloop (2026-12-22, extracted stage-1 core): stage 1 and stage 2 assemblies with flash 2 and flash 3 (flash4p) as loads, stage 1 in track and the flashes in precharge. A1 is measured with stage 2 tracking and with stage 2 amplifying, A2 with stage 2 tracking. An operating point cannot hold a bootstrapped gate, so the bench holds stage 2's sampler gate at its tracking level, 0.92 VDD above vcm.
 
-| Corner | A1 phase margin | A2 phase margin | Crossover A1 / A2 |
-|---|---|---|---|
-| tt_27C_1v80 | 76.9 deg | 73.0 deg | 2.3 / 1.9 MHz |
-| ss_n40C_1v70 | 71.8 deg | 66.3 deg | 2.9 / 2.1 MHz |
-| ff_85C_1v90 | 85.7 deg | 83.6 deg | 1.0 / 0.9 MHz |
+| Corner | A1, stage 2 tracking | A1, stage 2 amplifying | A2 | Crossover A1 / A2 |
+|---|---|---|---|---|
+| tt_27C_1v80 | 74.8 deg | 77.1 deg | 72.3 deg | 2.6 / 2.1 MHz |
+| ss_n40C_1v70 | 67.2 deg | 70.9 deg | 66.1 deg | 3.3 / 2.4 MHz |
+| ff_85C_1v90 | 84.8 deg | 85.5 deg | 83.3 deg | 1.0 / 1.0 MHz |
+
+A 10 mV step on vcm (ss, by hand with the bench's deck and vcm's filter capacitor removed) overshoots A1's output CM by 1.7% and A2's by 2.3%.
 
 ## Current at tt
 
@@ -111,7 +115,7 @@ All figures are from the schematic with estimated wire capacitance. The block-le
 | A2 settling at 47 ns | 0.30% worst (ss, 85 C) | same | stage-2 transient |
 | A2 compression at +-300 / +-600 mV | 1.49 / 6.3% (ss, -40 C), 0.85 / 3.8% (tt) | | stage-2 transient |
 | A2 offset at the stage-2 input | 3.14 mV sigma, 9.4 mV at 3 sigma | tt, 30 seeds, alpha 0.86 | DC sweep of A2 |
-| CM loop phase margin | 66.3 deg worst (A2, ss) | see the table above | signoff sim cmloop |
+| CM loop phase margin | 66.1 deg worst (A2, ss) | see the table above | signoff sim cmloop, 2026-12-22 |
 | bias start-up | 0 us after both ramps | 3 corners at -40 and 85 C | startup bench |
 
 The noise figure comes from .noise, so it is an estimate for a clocked circuit. The part below 100 kHz (flicker) is about 15 uV at the stage input and is included.
@@ -129,7 +133,7 @@ reads settling at the end codes (see the note on the residue bench at the end co
 | residue_settling | 0.37% | ss, 85 C, negative end-code step | residue, 3 corners |
 | residue_cm_error (A1) | 3.04 mV | ff, 85 C | residue, 3 corners |
 | residue_cm2_error (A2) | 3.53 mV | ff, -40 C | residue, 3 corners |
-| cm_loop_stability | 66.3 deg (A2) | ss | cmloop, 3 corners |
+| cm_loop_stability | 66.1 deg (A2, signoff sim of 2026-12-22) | ss | cmloop, 3 corners |
 | a1_swing | 0.873 V | ss, -40 C | swing, 3 corners |
 | input_noise (estimate) | 185.2 uV | ff, 85 C | noise, ff |
 | bias_startup | 0 us | ss, -40 and 85 C | startup, ss |

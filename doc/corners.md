@@ -38,13 +38,17 @@ which includes the converter's configuration: ss at 85 C and 1.7 V, ff at -40 C 
 capacitors, and ff at 85 C and 1.9 V with high ones. On the sampled flash it ran, on 2026-12-21,
 the model's flash-1 block run (bench thresholds), the flash-1 comparator bench, the comparator
 and offset benches (each with its 30 samples) and the clock bench at all seven corners; startup
-and swing at all seven and cmloop at five earlier the same day, on the sampled flash before the
-last change to the top1 driver and the bootstraps' gate release, which none of them holds, and
-cmloop at the other two;
+and swing at all seven earlier the same day, on the sampled flash before the last change to the
+top1 driver and the bootstraps' gate release, which neither holds;
 residue at six and sampler at three, the rest of those two stopped for lack of time. The flash
 bench (flash 2 behind the real stages) was not rerun, so flash2_threshold_error at the crossed
 corners stands only in the tracking-flash record below (9.4 mV at sf, -40 C). The table is
 written by sweeps/crossed_table.py from build/crossed/, at each corner's own temperature.
+
+`make crossed-cmloop` ran again on 2026-12-22, with the bench's double injection and the smaller
+error-amplifier input pairs (extracted stage-1 core). The worse of the two CM loops has 64.2 deg at
+ff, -40 C, 1.9 V (A2), 65.1 at sf, 65.7 at fs, 66.6 at ss with low passives, and 78.7 to 80.9 deg
+at the three hot corners. A1's margin, the smaller of its two stage-2 phases, is 67.9 to 82.2 deg.
 
 The flash-1 comparator meets its offset and decision rows at every crossed corner (5.2 to 7.2 mV
 sigma at the converter input, at least 1.20 ns before the DAC step). The static thresholds do
