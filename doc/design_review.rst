@@ -280,3 +280,9 @@ and listed in ``signoff/pending``.
      - serious
      - Double injection; smaller error-amplifier input pairs.
      - Row cm_loop_stability; project row cm_loop_method_error.
+   * - 33
+     - Coefficients fitted at 85 C, 1.9 V and applied at -40 C, 1.7 V miss the 52 dB SNDR row,
+       because the stage gains move with temperature and supply.
+     - minor
+     - The datasheet asks for calibration at the running temperature and supply.
+     - A development run of the whole converter, not in CI.

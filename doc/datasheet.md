@@ -132,7 +132,12 @@ cycle.
 
 ## Calibration
 
-The converter is calibrated once, in the foreground, on one coherent sine:
+The converter is calibrated in the foreground, at the temperature and supply at which it runs, on
+one coherent sine. The stage gains move with both, so coefficients fitted at 85 C and 1.9 V and
+applied at -40 C and 1.7 V fail the 52 dB SNDR row (a development run of the whole converter on
+transistors at tt, extracted stage-1 core, 64-sample records through the RTL datapath, on the
+circuits before the CM loops' smaller input pairs, not kept in the repository). The calibration is
+therefore repeated after a change of temperature or supply. It runs as follows:
 
 1. Apply a coherent sine at -0.35 dBFS (576 mV peak differential), for example 7 cycles in 64
    samples, so that every stage-1 code appears even with 10 mV of offset on the outer
