@@ -121,6 +121,8 @@ let preamp_guess = 4
 let comparator = 8
 let code = 15
 let trials = 0
+let repeats = 0
+let repeat_step = 0.25e-3
 let lo = 0
 let lo_in = 0
 let lo_set = 0
@@ -254,158 +256,170 @@ while cycle < limit
     meas tran pre_p find v(xs2.xflash.x{$&k}.outp) at=$&sample_time > /dev/null
     meas tran pre_n find v(xs2.xflash.x{$&k}.outn) at=$&sample_time > /dev/null
     if (fired < 0) | (pre_p < 0) | (pre_n < 0)
-      echo no decision of comparator $&k in cycle $&cycle
-      set failed = 1
-      break
-    end
-    let difference = pre_p - pre_n
-
-    * Preamplifier gain from this comparator's own trials once they are 0.3 mV apart
-    if (trials > 1) & (abs(out - last_out) >= 0.3e-3) & ((k <> 7) | (trials > 2))
-      let measured_gain = (difference - last_difference) / (out - last_out)
-      if (measured_gain > 0.7 * preamp_gain) & (measured_gain < 1.4 * preamp_gain)
-        let preamp_gain = measured_gain
+      if (pre_p < 0) | (pre_n < 0) | (repeats > 0)
+        echo no decision of comparator $&k in cycle $&cycle
+        set failed = 1
+        break
       end
-    end
-    let last_out = out
-    let last_difference = difference
-    let estimate = out - difference / preamp_gain + estimate_bias[side]
 
-    * The first trial after the change of code reads the preamplifier several mV off its trend,
-    * so its estimate is replaced by a step of 0.6 mV toward the other decision.
-    if (k = 7) & (trials = 1)
-      let estimate = out + 0.4e-3
+      * A latch still undecided at the read sits within microvolts of its trip point. The trial
+      * is repeated once, 0.25 mV higher, and a second undecided trial of the comparator fails.
+      let repeats = 1
+      let target = out + repeat_step
+      let out_mv = 1000 * out
+      echo comparator $&k trial $&trials: A1 output $&out_mv mV, no decision, repeated 0.25 mV higher
+    end
+    if fired >= 0
+      let difference = pre_p - pre_n
+
+      * Preamplifier gain from this comparator's own trials once they are 0.3 mV apart
+      if (trials > 1) & (abs(out - last_out) >= 0.3e-3) & ((k <> 7) | (trials > 2))
+        let measured_gain = (difference - last_difference) / (out - last_out)
+        if (measured_gain > 0.7 * preamp_gain) & (measured_gain < 1.4 * preamp_gain)
+          let preamp_gain = measured_gain
+        end
+      end
+      let last_out = out
+      let last_difference = difference
+      let estimate = out - difference / preamp_gain + estimate_bias[side]
+
+      * The first trial after the change of code reads the preamplifier several mV off its trend,
+      * so its estimate is replaced by a step of 0.6 mV toward the other decision.
+      if (k = 7) & (trials = 1)
+        let estimate = out + 0.4e-3
+        if fired = 1
+          let estimate = out - 0.4e-3
+        end
+      end
+      if trials = 1
+        let first_out = out
+      end
+
+      let out_mv = 1000 * out
+      let estimate_mv = 1000 * estimate
+      let difference_mv = 1000 * difference
+      echo comparator $&k trial $&trials: A1 output $&out_mv mV, decision $&fired, preamplifier $&difference_mv mV, gain $&preamp_gain, estimate $&estimate_mv mV
+
+      * BRACKET
       if fired = 1
-        let estimate = out - 0.4e-3
-      end
-    end
-    if trials = 1
-      let first_out = out
-    end
-
-    let out_mv = 1000 * out
-    let estimate_mv = 1000 * estimate
-    let difference_mv = 1000 * difference
-    echo comparator $&k trial $&trials: A1 output $&out_mv mV, decision $&fired, preamplifier $&difference_mv mV, gain $&preamp_gain, estimate $&estimate_mv mV
-
-    * BRACKET
-    if fired = 1
-      if (lo_set = 1) & (out <= lo)
-        echo comparator $&k fired below a level where it did not
-        set failed = 1
-        break
-      end
-      if (hi_set = 0) | (out < hi)
-        let hi = out
-        let hi_in = level
-        let hi_set = 1
-      end
-    else
-      if (hi_set = 1) & (out >= hi)
-        echo comparator $&k did not fire above a level where it did
-        set failed = 1
-        break
-      end
-      if (lo_set = 0) | (out > lo)
-        let lo = out
-        let lo_in = level
-        let lo_set = 1
-      end
-    end
-
-    let finished = 0
-    if (lo_set = 1) & (hi_set = 1)
-      if hi - lo <= resolution
-        let finished = 1
+        if (lo_set = 1) & (out <= lo)
+          echo comparator $&k fired below a level where it did not
+          set failed = 1
+          break
+        end
+        if (hi_set = 0) | (out < hi)
+          let hi = out
+          let hi_in = level
+          let hi_set = 1
+        end
       else
-        let target = (lo + hi) / 2
-        if (estimate > lo) & (estimate < hi)
+        if (hi_set = 1) & (out >= hi)
+          echo comparator $&k did not fire above a level where it did
+          set failed = 1
+          break
+        end
+        if (lo_set = 0) | (out > lo)
+          let lo = out
+          let lo_in = level
+          let lo_set = 1
+        end
+      end
+
+      let finished = 0
+      if (lo_set = 1) & (hi_set = 1)
+        if hi - lo <= resolution
+          let finished = 1
+        else
+          let target = (lo + hi) / 2
+          if (estimate > lo) & (estimate < hi)
+            let target = estimate + offset_step
+            if hi - estimate < estimate - lo
+              let target = estimate - offset_step
+            end
+            if hi - lo < 2 * closing
+              let target = estimate
+              if target < hi - closing
+                let target = hi - closing
+              end
+              if target > lo + closing
+                let target = lo + closing
+              end
+            end
+          end
+        end
+      else
+        if edge_tried = 1
+          echo comparator $&k keeps one decision over the whole window
+          set failed = 1
+          break
+        end
+        if hi_set = 1
+          let target = estimate - offset_step
+          if target > hi - closing
+            let target = hi - closing
+          end
+          if target < hi - stride
+            let target = hi - stride
+          end
+          if target <= window_lo
+            let target = window_lo
+            let edge_tried = 1
+          end
+        else
           let target = estimate + offset_step
-          if hi - estimate < estimate - lo
-            let target = estimate - offset_step
+          if target < lo + closing
+            let target = lo + closing
           end
-          if hi - lo < 2 * closing
-            let target = estimate
-            if target < hi - closing
-              let target = hi - closing
-            end
-            if target > lo + closing
-              let target = lo + closing
-            end
+          if target > lo + stride
+            let target = lo + stride
+          end
+          if target >= window_hi
+            let target = window_hi
+            let edge_tried = 1
           end
         end
+        let stride = 2 * stride
       end
-    else
-      if edge_tried = 1
-        echo comparator $&k keeps one decision over the whole window
+      if (finished = 0) & (trials >= 14)
+        echo comparator $&k has no bracket after 14 trials
         set failed = 1
         break
       end
-      if hi_set = 1
-        let target = estimate - offset_step
-        if target > hi - closing
-          let target = hi - closing
-        end
-        if target < hi - stride
-          let target = hi - stride
-        end
-        if target <= window_lo
-          let target = window_lo
-          let edge_tried = 1
-        end
-      else
-        let target = estimate + offset_step
-        if target < lo + closing
-          let target = lo + closing
-        end
-        if target > lo + stride
-          let target = lo + stride
-        end
-        if target >= window_hi
-          let target = window_hi
-          let edge_tried = 1
-        end
-      end
-      let stride = 2 * stride
-    end
-    if (finished = 0) & (trials >= 14)
-      echo comparator $&k has no bracket after 14 trials
-      set failed = 1
-      break
-    end
 
-    * NEXT COMPARATOR
-    if finished = 1
-      let thresholds[$&k] = (lo + hi) / 2
-      let threshold_inputs[$&k] = (lo_in + hi_in) / 2
-      let spans[$&k] = span
-      echo comparator $&k: $&trials trials
-      let estimate_bias[$&side] = estimate_bias[side] + thresholds[k] - estimate
-      if k >= 8
-        let map_in[$&points] = threshold_inputs[k]
-        let map_out[$&points] = thresholds[k]
-        let points = points + 1
-      else
-        let mirror = 16 - k
-        let mirror_shift = mirror_shift + (first_out + thresholds[mirror]) / slope
-      end
-      let trials = 0
-      let lo_set = 0
-      let hi_set = 0
-      let edge_tried = 0
-      let comparator = k - 1
-      if k >= 8
-        let comparator = k + 1
-      end
-      if k = 15
-        let comparator = 7
-        let code = 0
-        let side = 0
-      end
-      if comparator < 1
-        let done = 1
-        let cycle = cycle + 1
-        break
+      * NEXT COMPARATOR
+      if finished = 1
+        let thresholds[$&k] = (lo + hi) / 2
+        let threshold_inputs[$&k] = (lo_in + hi_in) / 2
+        let spans[$&k] = span
+        echo comparator $&k: $&trials trials
+        let estimate_bias[$&side] = estimate_bias[side] + thresholds[k] - estimate
+        if k >= 8
+          let map_in[$&points] = threshold_inputs[k]
+          let map_out[$&points] = thresholds[k]
+          let points = points + 1
+        else
+          let mirror = 16 - k
+          let mirror_shift = mirror_shift + (first_out + thresholds[mirror]) / slope
+        end
+        let trials = 0
+        let repeats = 0
+        let lo_set = 0
+        let hi_set = 0
+        let edge_tried = 0
+        let comparator = k - 1
+        if k >= 8
+          let comparator = k + 1
+        end
+        if k = 15
+          let comparator = 7
+          let code = 0
+          let side = 0
+        end
+        if comparator < 1
+          let done = 1
+          let cycle = cycle + 1
+          break
+        end
       end
     end
   end

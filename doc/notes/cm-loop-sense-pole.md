@@ -84,3 +84,25 @@ crossover than the double injection, against about 12 deg in A2 before. A 10 mV 
 A2's by 15.3% on the old circuit, and by 1.7% and 2.3% now. The residue bench at ss (signoff sim,
 2026-12-22) gave residue gain 7.44 to 7.70, settling 0.41% and CM errors of 3.23 mV (A1) and
 2.58 mV (A2).
+
+## A1 offset after the redraw
+
+The first clean-clone `.ci/run` after the change (2026-12-22) missed the a1_offset row at ff,
+85 C: mean 0.10 mV and sigma 3.48 mV over 30 samples, 10.55 mV at 3 sigma against 10.5, where the
+run before had -8.85 to 8.61 mV. The offset bench's 30 runs at ff were then repeated by hand from
+that run's decks with the s1_core netlist swapped. With the previous layout's extracted netlist
+they give -8.85 to 8.61 mV again, with the previous input pairs and with the present ones, to
+within 3 uV a sample. With the present netlist and the previous input pairs they give 10.55 mV
+again. The CM loop's input pairs therefore do not move A1's offset. The redrawn layout comes out
+of extraction with its devices in another order, each device takes another mismatch draw, and the
+30-sample figure moved by the spread of a 30-sample sigma (about 13%). A1's offset sits that close
+to its row, and the row stays on the pending list with this figure.
+
+## Flash-2 thresholds
+
+The flash bench at ss, -40 C gives 5.88 mV (comparator 2) for flash2_threshold_error, against
+6 mV. Its deck rerun by hand with the previous s1_core netlist and the previous A2 input pair gives
+5.40 mV, the figure of the run before. With the present pairs every threshold but comparator 8's
+lies 0.1 to 0.9 mV further out, more than the 0.25 mV that a threshold's bracket allows, and A1's
+output CM averaged over the trials is -6.14 mV against -5.96 mV. How the smaller pairs move the
+thresholds was not run down. The row holds, and doc/redundancy.md takes the new figure.
