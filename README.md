@@ -31,7 +31,7 @@ bench simulates its extracted netlist (capacitance only). The core measures 189.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 9108e82 (2026-12-21, this
+Every figure below is from one `.ci/run` on a clean clone of commit 6e07884 (2026-12-22, this
 machine, 8 cores), that is `signoff run signoff/bauvik.toml` and `signoff run
 signoff/s1_core.toml`. The stage-1 core is its extracted layout (capacitance only) and every
 other block its schematic; signoff's table calls such a row "met on the schematic". Model rows
@@ -40,16 +40,17 @@ and mismatch sample. The datasheet (doc/datasheet.md) has the figures at each co
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| sndr_nyquist: corrected SNDR near Nyquist (model, 5 mismatch samples a corner) | at least 52 dB | 57.64 dB | ss, sample 4 | model | met |
-| sndr_stretch / sfdr_stretch (model) | at least 56 / 62 dB | 57.64 / 78.59 dB | ss | model | met (stretch, printed) |
+| sndr_nyquist: corrected SNDR near Nyquist (model, 5 mismatch samples a corner) | at least 52 dB | 57.65 dB | ss, sample 4 | model | met |
+| sndr_stretch / sfdr_stretch (model) | at least 56 / 62 dB | 57.65 / 77.53 dB | ss / ff | model | met (stretch, printed) |
 | converter_error: 64-sample record, corrected with the model's coefficients | at most 3 LSB | 0.86 LSB | tt | converter | met |
 | model_agreement: uncorrected codes, model against transistors | at most 1.5 LSB rms | 0.47 LSB | ss | converter | met |
 | converter_typical: peak error after calibration on a first record | at most 3 LSB | 0.96 LSB | tt | whole | met |
 | supply_current | at most 1 mA | 0.506 mA | tt | whole | met |
 | residue_gain | 6.5 to 8.5 | 7.36 to 7.70 | ff, -40 C / ss, 85 C | residue | met |
-| residue_settling (end-code steps) | at most 1% | 0.38% | ss, 85 C | residue | met |
+| residue_settling (end-code steps) | at most 1% | 0.41% | ss, 85 C | residue | met |
 | input_noise (estimate from kT/C and .noise) | at most 250 uV | 181.8 uV | ff, 85 C | noise | met |
-| cm_loop_stability | at least 60 deg | 66.3 deg | ss | cmloop | met |
+| cm_loop_stability (double injection, worse of A1 in both stage-2 phases and A2) | at least 60 deg | 66.1 deg | ss (A2) | cmloop | met |
+| cm_loop_method_error: double injection on a reference loop against its closed form (project) | at most 0.1 deg | 0 deg | every corner | cmloop | met |
 | comparator_offset (preamplified comparator, tap 15) | at most 10 mV sigma | 8.83 mV | ss, 30 samples | comparator | met |
 | bias_startup | at most 10 us | 0 us | every corner, -40 and 85 C | startup | met |
 | datapath_bench / datapath_reset (Icarus) | 0 / 0 | 0 / 0 | once | datapath | met |
@@ -58,31 +59,34 @@ and mismatch sample. The datasheet (doc/datasheet.md) has the figures at each co
 | residue_gain of the core alone (s1_core configuration) | 6.5 to 8.5 | met, 2 of 2 items | -40 to 85 C | core | met, with DRC, LVS and the layout fault |
 | flash1_offset: sampled flash-1 comparator, sigma at the converter input (project) | at most 8.5 mV | 8.06 mV | ff, 30 samples | flash1_comp | met |
 | flash1_decision: decision before the DAC step at 1 mV overdrive (project) | at least 1 ns | 1.23 ns | ss | flash1_comp | met |
-| flash1_aperture: flash 1's sampling instant against the array's (project) | at most 0.1 ns | 0.077 ns | ff | sampler | met |
+| flash1_aperture: flash 1's sampling instant against the array's (project) | at most 0.1 ns | 0.079 ns | ff | sampler | met |
 | flash1_threshold_error: static thresholds, model's block run to 0.1 mV (project) | at most 3 mV | 1.41 mV | ss | converter | met |
-| flash2_threshold_error (project) | at most 6 mV | 5.40 mV | ss | flash | met |
+| flash2_threshold_error (project) | at most 6 mV | 5.88 mV | ss | flash | met |
 | comparator_offset_tap1 / _tap8 (project) | at most 10 mV sigma | 5.19 / 5.62 mV | ss, 30 samples | comparator | met |
 | comparator_decision (project) | at most 1.5 ns | 0.57 ns | ss | comparator | met |
-| a1_offset, mean and 3 sigma (project) | within 10.5 mV | -8.85 to 8.61 mV | ff, 30 samples | offset | met |
+| a1_offset, mean and 3 sigma (project) | within 10.5 mV | -10.35 to 10.55 mV | ff, 30 samples | offset | not met, pending |
 | a2_offset, mean and 3 sigma (project) | within 14.5 mV | -10.78 to 12.13 mV | ff, 30 samples | offset | met |
 | a1_swing (project) | at least 0.8 V | 0.892 V | ss, -40 C | swing | met |
 | a1_compression at 300 mV output (project, model fit) | at most 1% | 1.59% | ss | converter | not met, pending |
-| residue_cm_error / residue_cm2_error (project) | at most 5 mV | 3.64 / 2.85 mV | ss, 85 C / ff, -40 C | residue | met |
-| sampler_delay (project) | at most 0.3 ns | 0.284 ns | ss, 85 C | sampler | met |
+| residue_cm_error / residue_cm2_error (project) | at most 5 mV | 3.23 / 2.61 mV | ss, 85 C / tt, -40 C | residue | met |
+| sampler_delay (project) | at most 0.3 ns | 0.281 ns | ss, 85 C | sampler | met |
 | strobe_lag_min / _max (project) | 0.1 to 0.3 ns | 0.159 / 0.233 ns | ff / ss | clock | met |
 | stage1_unit_error (project) | within 3.7 mV | -0.21 mV | tt | dac | met |
 
-The verdicts were SIGNOFF OPEN for the converter, with its one failing item (a1_compression) on
-the pending list, and SIGNOFF PASS for the stage-1 core. The planted faults were caught: a
+The verdicts were SIGNOFF OPEN for the converter, with its two failing items (a1_compression and
+a1_offset) on the pending list, and SIGNOFF PASS for the stage-1 core. The planted faults were caught: a
 start-up gate on the wrong bias net (bias_startup), a stage-1 unit on swapped references
 (stage1_unit_error), w2 with the wrong fixed-point shift (datapath_bench) and a missing strap row
 in the core's layout (LVS).
 
-The model and the transistors agree within 0.38, 0.47 and 0.41 LSB rms at tt, ss and ff: flash 1
+The model and the transistors agree within 0.38, 0.47 and 0.43 LSB rms at tt, ss and ff: flash 1
 now decides on its own sample, so the model places its decisions by static thresholds, and 9 to
 14 of the 64 uncorrected codes differ, by about one code each. A1's compression at 300 mV output,
 from the cubic term of the model's fit, is 0.96 to 1.59% against the 1% that the architecture aims
-at, and stands on the pending list.
+at, and stands on the pending list. A1's offset at ff (mean and 3 sigma of 30 samples) came out at
+10.55 mV against 10.5: the same seeds on the previous layout's extracted netlist give 8.61 mV with
+the present circuit, so the redrawn layout's new mismatch draws moved it, and it is listed with that
+account (doc/notes/cm-loop-sense-pole.md).
 
 The whole-converter run at typical gave a corrected SNDR of 57.84 dB and a raw SNDR of 48.13 dB
 on its 64-sample test record, calibrated on its own first record. The supply current was 0.506
@@ -91,53 +95,48 @@ sub-DACs, was 0.196 mA, down from 0.522 mA with flash 1's old ladder. Its transi
 
 ### CI time
 
-That `.ci/run` took 86 minutes of wall time (5164 s in `make test`) and 546.5 CPU-minutes in all
-(536.2 minutes user and 10.4 system time of the processes it waited for, from `/usr/bin/time`).
-Each bench's time below is the span of its run folders, which for one-thread ngspice runs is close
-to their CPU time (bauvik/bench_times.py, printed by `.ci/run`):
+That `.ci/run` took 37.5 minutes of wall time (2248 s in `make test`) and 256.1 CPU-minutes in
+all (248.7 minutes user and 7.4 system time of the processes it waited for, from `/usr/bin/time`),
+on 8 cores. Each bench's time below is the span of its run folders, which for one-thread ngspice
+runs is close to their CPU time (bauvik/bench_times.py, printed by `.ci/run`):
 
 | Configuration | Bench | Minutes |
 |---|---|---|
-| bauvik | model (15 mismatch runs) | 202.9 |
-| bauvik | converter (3 corners) | 137.1 |
-| bauvik | whole | 50.7 |
-| bauvik | flash | 36.0 |
-| bauvik | residue | 27.0 |
-| bauvik | sampler | 22.0 |
-| bauvik | flash1_comp | 18.2 |
-| bauvik | comparator | 10.1 |
-| bauvik | dac | 8.1 |
-| bauvik | fault stage1_unit_wrong_reference | 7.7 |
-| bauvik | flow | 7.4 |
-| bauvik | offset | 7.4 |
-| bauvik | startup | 5.5 |
-| bauvik | clock | 4.6 |
-| bauvik | cmloop | 2.8 |
-| bauvik | fault startup_gate_on_nbias | 2.5 |
-| bauvik | noise | 1.2 |
-| bauvik | swing | 0.3 |
-| bauvik | fault datapath_w2_shift | 0.3 |
-| bauvik | datapath | 0.2 |
-| s1_core | core | 6.5 |
-| s1_core | fault core_strap_missing_row | 0.1 |
+| bauvik | model (15 mismatch runs) | 78.2 |
+| bauvik | converter (3 corners) | 60.5 |
+| bauvik | whole | 22.5 |
+| bauvik | flash | 20.3 |
+| bauvik | sampler | 19.0 |
+| bauvik | residue | 15.8 |
+| bauvik | flash1_comp | 8.1 |
+| bauvik | comparator | 5.2 |
+| bauvik | offset | 3.9 |
+| bauvik | fault stage1_unit_wrong_reference | 3.8 |
+| bauvik | clock | 3.6 |
+| bauvik | flow | 3.4 |
+| bauvik | dac | 3.3 |
+| bauvik | cmloop | 2.9 |
+| bauvik | startup | 2.3 |
+| bauvik | fault startup_gate_on_nbias | 1.0 |
+| bauvik | noise | 0.5 |
+| bauvik | swing | 0.2 |
+| bauvik | datapath | 0.1 |
+| bauvik | fault datapath_w2_shift | 0.1 |
+| s1_core | core | 2.9 |
+| s1_core | fault core_strap_missing_row | 0.0 |
 
-The speed reference is the residue bench at tt, 27 C of the same run: 178 s. The landed
-converter's residue deck at tt, 27 C (commit a1d1a08, before the free time step and without
-jemalloc) took 316.7 s on this machine on 2026-12-21, so the two are not the same run; the next
-clean-clone run compares with the 178 s. The aim was at most half of the 714 CPU-minutes that the
-landed converter's CI took on a clean clone on a machine of this kind, 357 CPU-minutes, and it is
-not met: the sampled flash doubled the whole converter's cost a cycle (about 27 s a cycle alone),
-and the fifteen model runs and three converter corners hold 340 of the 546 minutes. It stands on
-the pending list (ci_cpu_time). What brought the run inside CI's 120 minutes is in
+The speed reference is the residue bench at tt, 27 C of the same run: 96 s, against 178 s in the
+clean-clone run of 9108e82 on 2026-12-21 with the free time step (the residue and sampler benches
+now take fixed steps). The machine therefore ran this CI about 1.85 times faster than that one, and
+the 256 CPU-minutes compare with about 470 at that run's speed, not with its 546.5. The aim is at
+most half of the 714 CPU-minutes that the landed converter's CI took on a clean clone on a machine
+of this kind, 357 CPU-minutes, and the design review asks for at most 200. Speed for speed neither is
+met: the fifteen model runs and three converter corners hold 139 of the 256 minutes. It stands
+on the pending list (ci_cpu_time). What brought the run inside CI's 120 minutes is in
 doc/notes/ngspice-setup-time.md (jemalloc for ngspice's model build), the whole bench without
 timestep marks (doc/notes/flash1-decision-timestep.md), and the stage-1 core's configuration run
-beside the converter's. That run also let ngspice choose its own time step in the residue and
-sampler benches; a later look at the residue waveforms at ss, 85 C (by hand, with signoff's
-start-up file) showed the settling read 0.03 points lower than with 0.5 ns steps (0.384 against
-0.415%), and the sampler's delay had read 2 ps shorter at tt, so both benches went back to their
-fixed steps after the run. That adds about 20 CPU-minutes to the residue and sampler rows of the
-table above (about a third more each), which were measured with the free step, and the figures of
-those two benches in the tables above are the free-step run's.
+beside the converter's. The cmloop bench's double injection takes 2.9 CPU-minutes for its three
+corners, about as long as the voltage break took.
 
 ![Spectrum of the model's test record](doc/plots/model_spectrum.png)
 ![SNDR against corner](doc/plots/sndr_corners.png)

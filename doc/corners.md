@@ -67,11 +67,11 @@ now holds at every corner where it ran (7.03 at ss, -40 C with low passives, whe
 gave 6.48).
 
 The stage-1 margin of doc/redundancy.md at these corners, with each corner's own comparator sigma
-and threshold error and the locked corners' other terms (aperture 1.37 mV, kT/C 1.8 mV, A1 offset
-8.9 mV, compression 5 mV) and A1's largest locked-corner gain of 7.70 (room1 46.7 mV): at ff,
--40 C, 1.9 V, 2.5 x 5.68 + sqrt(12.24^2 + 1.37^2 + 1.8^2 + 8.9^2 + 5^2) = 14.2 + 16.1 = 30.3 mV, a
-margin of 16.4 mV; at ss, 85 C, 16.7 + 13.4 = 30.1 mV, margin 16.6 mV; at ff, 85 C, 1.7 V, 16.8 +
-12.3 = 29.1 mV, margin 17.6 mV. The margin stays positive at every crossed corner where the sweep
+and threshold error and the locked corners' other terms (aperture 1.48 mV, kT/C 1.8 mV, A1 offset
+10.55 mV, compression 5 mV, from the clean-clone `.ci/run` of 6e07884) and A1's largest locked-corner
+gain of 7.70 (room1 46.7 mV): at ff, -40 C, 1.9 V, 2.5 x 5.68 + sqrt(12.24^2 + 1.48^2 + 1.8^2 +
+10.55^2 + 5^2) = 14.2 + 17.1 = 31.3 mV, a margin of 15.4 mV; at ss, 85 C, 16.7 + 14.8 = 31.5 mV,
+margin 15.2 mV; at ff, 85 C, 1.7 V, 16.8 + 13.6 = 30.4 mV, margin 16.3 mV. The margin stays positive at every crossed corner where the sweep
 measured flash 1. A1's gains where the residue bench ran at the crossed corners, 7.03 to 7.66 over -40 to 85 C,
 stay below the 7.70 taken.
 

@@ -67,7 +67,7 @@ flash1_decision, flash1_comp bench); doc/flash.md has the flash's own sequence.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 9108e82 (2026-12-21),
+Every figure below comes from one `.ci/run` on a clean clone of commit 6e07884 (2026-12-22),
 that is `signoff run` of signoff/bauvik.toml and signoff/s1_core.toml. "Model" means the
 real-number model in Icarus with its parameters from that corner's block runs; "transistors"
 means ngspice on the schematic with the stage-1 core as its extracted layout (capacitance only).
@@ -76,20 +76,20 @@ transistor transient is noiseless.
 
 | Figure | Limit | tt, 27 C, 1.8 V | ss, -40 C, 1.7 V | ff, 85 C, 1.9 V | Source |
 |---|---|---|---|---|---|
-| corrected SNDR near Nyquist, worst of 5 mismatch samples | at least 52 dB (stretch 56) | 58.43 dB | 57.64 dB | 58.19 dB | model |
-| corrected SFDR near Nyquist, worst of 5 mismatch samples | stretch at least 62 dB | 79.7 dB | 78.6 dB | 78.9 dB | model |
-| peak error of the 64-sample record, model coefficients | at most 3 LSB | 0.86 LSB | 0.78 LSB | 0.85 LSB | transistors |
-| corrected / raw SNDR of that record | | 59.7 / 48.4 dB | 58.5 / 45.8 dB | 59.0 / 46.1 dB | transistors |
-| model against transistors, uncorrected codes | at most 1.5 LSB rms | 0.38 LSB | 0.47 LSB | 0.41 LSB | both |
+| corrected SNDR near Nyquist, worst of 5 mismatch samples | at least 52 dB (stretch 56) | 58.43 dB | 57.65 dB | 58.27 dB | model |
+| corrected SFDR near Nyquist, worst of 5 mismatch samples | stretch at least 62 dB | 80.6 dB | 78.4 dB | 77.5 dB | model |
+| peak error of the 64-sample record, model coefficients | at most 3 LSB | 0.86 LSB | 0.79 LSB | 0.85 LSB | transistors |
+| corrected / raw SNDR of that record | | 59.7 / 48.4 dB | 58.0 / 45.6 dB | 58.9 / 46.1 dB | transistors |
+| model against transistors, uncorrected codes | at most 1.5 LSB rms | 0.38 LSB | 0.47 LSB | 0.43 LSB | both |
 | peak error at typical, calibrated on its own first record | at most 3 LSB | 0.96 LSB | | | transistors |
-| stage-1 residue gain, sampler input to A1 | 6.5 to 8.5 | 7.44 to 7.57 | 7.45 to 7.70 | 7.36 to 7.44 | transistors, -40 to 85 C |
-| residue settling 40 ns after the DAC step | at most 1% | 0.09% | 0.38% | 0.15% | transistors, worst of -40 to 85 C |
+| stage-1 residue gain, sampler input to A1 | 6.5 to 8.5 | 7.44 to 7.57 | 7.44 to 7.70 | 7.36 to 7.43 | transistors, -40 to 85 C |
+| residue settling 40 ns after the DAC step | at most 1% | 0.09% | 0.41% | 0.14% | transistors, worst of -40 to 85 C |
 | input-referred noise at 85 C | at most 250 uV | 171.6 uV | 164.3 uV | 181.8 uV | estimate |
-| CM loop phase margin, worse of A1 and A2 | at least 60 deg | 73.1 deg | 66.3 deg | 83.8 deg | transistors |
+| CM loop phase margin, worse of A1 and A2 | at least 60 deg | 72.3 deg | 66.1 deg | 83.3 deg | transistors, double injection |
 | comparator offset sigma, preamplified comparator at tap 15 | at most 10 mV | 8.45 mV | 8.83 mV | 8.27 mV | transistors, 30 samples |
 | flash-1 comparator offset sigma at the converter input | at most 8.5 mV (project) | 6.08 mV | 4.95 mV | 8.06 mV | transistors, 30 samples |
 | flash-1 decision before the DAC step, 1 mV overdrive | at least 1 ns (project) | | 1.23 ns (worst, at the row's corner) | | transistors |
-| flash-1 sampling instant against the array's | at most 0.1 ns (project) | | | 0.077 ns (worst of the three) | transistors |
+| flash-1 sampling instant against the array's | at most 0.1 ns (project) | | | 0.079 ns (worst of the three) | transistors |
 | flash-1 static threshold error | at most 3 mV (project) | 1.16 mV | 1.41 mV | 1.29 mV | transistors, block run to 0.1 mV |
 | A1 compression at 300 mV output | at most 1% (project) | 0.98% | 1.59% (unmet) | 0.96% | model fit to transistors |
 | bias start-up after a 10 us or 1 ms supply ramp | at most 10 us | 0 us | 0 us | 0 us | transistors |
@@ -98,8 +98,9 @@ Blank cells are corners whose figure the run's table does not give apart (it giv
 whole converter at ss and ff and at sf, -40 C, 1.7 V, calibrated on its own first record, is in
 doc/corners.md (0.83 to 1.09 LSB, 58.2 to 59.0 dB corrected). The sampling instant of stage 1 lies
 0.14 to 0.15 ns ahead of the p1e edge's midpoint (the model's sampler_delay_ns at each corner),
-and flash 1 samples within 0.08 ns of the array. The row that is not met stands on the pending list
-with its reason: A1's compression at ss. The stage-1 core alone (its own configuration) passes DRC,
+and flash 1 samples within 0.08 ns of the array. The two rows that are not met stand on the pending list
+with their reasons: A1's compression at ss, and A1's offset at ff (10.55 mV at mean and 3 sigma of
+30 samples against 10.5 mV, doc/notes/cm-loop-sense-pole.md). The stage-1 core alone (its own configuration) passes DRC,
 LVS and its residue-gain row, and measures 189.2 x 87.7 um.
 
 The datapath passes its Icarus testbench code for code against the model (0 mismatches, 0 unknown

@@ -108,17 +108,17 @@ sample by sample. The whole bench has no model: it fits its own 64-sample transi
 every sample (the per-sample fit), whose common scale is 0.1 to 2% off, a gain that leaves the
 peak error and the corrected SNDR alone.
 
-Figures from the `.ci/run` of commit 9108e82 (2026-12-21, clean clone), model with parameters
+Figures from the `.ci/run` of commit 6e07884 (2026-12-22, clean clone), model with parameters
 from block runs on the schematic with the extracted stage-1 core:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| corrected SNDR, 5 mismatch samples (dB) | 58.43 to 60.45 | 57.64 to 60.49 | 58.19 to 59.84 |
-| corrected SFDR, 5 mismatch samples (dB) | 79.7 to 83.5 | 78.6 to 83.7 | 78.9 to 83.6 |
+| corrected SNDR, 5 mismatch samples (dB) | 58.43 to 60.38 | 57.65 to 60.46 | 58.27 to 59.76 |
+| corrected SFDR, 5 mismatch samples (dB) | 80.6 to 83.7 | 78.4 to 81.0 | 77.5 to 82.8 |
 | A1 gain, A2 gain, nominal (converter bench) | 7.63, 7.39 | 7.51, 7.22 | 7.50, 7.28 |
-| sampler delay (ns) | -0.146 | -0.143 | -0.141 |
+| sampler delay (ns) | -0.146 | -0.135 | -0.141 |
 | flash-1 attenuation a, nominal | 0.749 | 0.793 | 0.683 |
-| model against transistors, uncorrected (LSB rms) | 0.38 | 0.47 | 0.41 |
+| model against transistors, uncorrected (LSB rms) | 0.38 | 0.47 | 0.43 |
 
 Flash 1 decides on its own sample, so the model has no decision instant for it. The figures of
 the tracking flash (`.ci/run` of commit 0d194bc, 2026-12-20) were 56.40 to 59.02 dB corrected

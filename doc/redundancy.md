@@ -42,21 +42,20 @@ Every term is referred to the converter input, at each locked corner.
 |---|---|---|---|---|
 | worst of 15 flash-1 comparators, 2.5 sigma | 15.7 (6.27 sigma) | 12.4 (4.95) | 20.1 (8.03) | flash1_comp bench, 30 samples, offset at the converter input (divided by the measured attenuation a) |
 | flash-1 static threshold error, largest of 15 | 1.25 | 1.51 | 1.51 | the model's flash-1 block run (benches/model_thresholds.sp) to 0.25 mV, no mismatch |
-| flash-1 aperture against the array, at 18.8 mV/ns | 1.45 | 1.45 | 1.45 | sampler bench, worst of comparators 1, 8 and 15 at three levels over every corner, 0.077 ns at ff in the clean-clone `.ci/run` of 9108e82 |
+| flash-1 aperture against the array, at 18.8 mV/ns | 1.48 | 1.48 | 1.48 | sampler bench, worst of comparators 1, 8 and 15 at three levels over every corner, 0.079 ns at ff in the clean-clone `.ci/run` of 6e07884 |
 | flash-1 kT/C, 3 sigma | 1.54 | 1.32 | 1.76 | model parameter noise_flash1 (0.512 mV rms at tt, 27 C), scaled with temperature and a |
-| A1 offset, mean and 3 sigma | 8.47 | 8.21 | 8.85 | offset bench, 30 samples |
+| A1 offset, mean and 3 sigma | 10.41 | 10.32 | 10.55 | offset bench, 30 samples, clean-clone `.ci/run` of 6e07884 (the row's 10.5 mV is missed at ff, see the pending list) |
 | A1 compression at the edge of the room | 5 | 5 | 5 | the architecture note's budget (section Budgets); compression shrinks A1's output, so it takes no room, and the budget is kept |
-| quadrature of the five terms above | 10.1 | 9.9 | 10.5 | |
-| sum with the comparator term | 25.8 | 22.3 | 30.6 | |
+| quadrature of the five terms above | 11.8 | 11.7 | 12.0 | |
+| sum with the comparator term | 27.5 | 24.1 | 32.1 | |
 | room1 | 47.9 | 46.7 | 49.6 | |
-| margin | 22.1 | 24.4 | 19.0 | at least 10 mV at every locked corner |
+| margin | 20.4 | 22.6 | 17.5 | at least 10 mV at every locked corner |
 
 All figures are in mV. The comparator sigmas are from `signoff sim flash1_comp` runs of 2026-12-20
-and 2026-12-21 (the ss figure after the last clock change; the clean-clone `.ci/run` of 9108e82
+and 2026-12-21 (the ss figure after the last clock change; the clean-clone `.ci/run` of 6e07884
 gave 6.08, 4.95 and 8.06 mV), the threshold errors from the block run of 2026-12-20 at each
-corner, and the aperture from that CI run (0.062, 0.036 and 0.077 ns at tt, ss and ff). All are
-schematic runs with the extracted stage-1 core. The quadrature sums moved by under 0.05 mV when
-the aperture term went from the earlier 0.073 ns to 0.077 ns. The converter bench's block run at tt to 0.1 mV gave 1.16 mV. The aperture term
+corner, and the aperture from that CI run (0.064, 0.032 and 0.079 ns at tt, ss and ff). All are
+schematic runs with the extracted stage-1 core. The converter bench's block run at tt to 0.1 mV gave 1.16 mV. The aperture term
 takes the full-scale slope at mid-scale; at the outer thresholds, where a sine is slower, it is
 smaller.
 
@@ -65,14 +64,14 @@ smaller.
 | Error at the stage-2 input | tt | ss | ff | Source |
 |---|---|---|---|---|
 | worst of 15 preamplified comparator offsets, 2.5 sigma | 22.1 | 22.1 | 22.1 | comparator bench, 30 samples: 8.83 mV sigma at tap 15 at ss, the worst of the three corners, taken at all three |
-| flash-2 threshold error, systematic, with A1's output CM | 1.99 | 5.40 | 4.26 | flash bench on the real stages, clean-clone `.ci/run` of 9108e82 |
-| A2 offset, mean and 3 sigma | 11.93 | 11.75 | 12.13 | offset bench, 30 samples |
+| flash-2 threshold error, systematic, with A1's output CM | 2.10 | 5.88 | 4.13 | flash bench on the real stages, clean-clone `.ci/run` of 6e07884 |
+| A2 offset, mean and 3 sigma | 11.92 | 11.75 | 12.13 | offset bench, 30 samples |
 | A2 compression | 5 | 5 | 5 | the architecture note's budget |
-| A1 settling at flash 2's strobe | 0.5 | 2.3 | 0.9 | row residue_settling at the corner's worst temperature (0.089, 0.384 and 0.150%, same CI run), of a 0.6 V step |
-| quadrature | 13.1 | 14.1 | 13.8 | |
-| sum | 35.2 | 36.2 | 35.9 | |
+| A1 settling at flash 2's strobe | 0.5 | 2.5 | 0.9 | row residue_settling at the corner's worst temperature (0.087, 0.414 and 0.142%, same CI run), of a 0.6 V step |
+| quadrature | 13.1 | 14.3 | 13.8 | |
+| sum | 35.2 | 36.4 | 35.9 | |
 | room2 | 46.2 | 47.8 | 47.3 | |
-| margin | 11.0 | 11.7 | 11.4 | 8.6 mV before (at G2 7.5, the worst corner) |
+| margin | 11.0 | 11.4 | 11.4 | 8.6 mV before (at G2 7.5, the worst corner) |
 
 ## What the gain gave
 
@@ -82,7 +81,7 @@ an ideal quantizer gains 20 log10(896 / 829) = 0.68 dB of SNDR from it.
 
 Stage 1's margin grew even so: the StrongARM's 2.5-sigma term of up to 23 mV, the ladder's
 5.4 mV of systematic pull and the 18.8 mV aperture of a decision on the live input gave way to the
-sampled flash's terms, and the margin went from 7.4 mV at the worst corner to 19.0 mV.
+sampled flash's terms, and the margin went from 7.4 mV at the worst corner to 17.5 mV.
 
 ## Crossed corners
 
