@@ -73,7 +73,7 @@ Two 212 kOhm sense resistors (w 0.35 um) take the output CM into cms. The error 
 
 The input pair's gate capacitance loads cms, which the sense resistors drive from half their value, so it sets a pole inside the loop. The pair is therefore no larger than its CM offset needs (see the note on the CM loops' sense pole). The output CM offset from mismatch is 1.93 mV sigma in A1 and 3.23 mV in A2 (30 samples at tt, operating point of A1 and A2 with cgm_bias, a development deck run by signoff sim on 2026-12-22, extracted stage-1 core). A1's figure moves flash 2's outer thresholds by twice its size. A2's moves only flash 3's, where 6.5 mV sigma is under a tenth of its 75 mV step.
 
-The cmloop bench breaks each loop at cms/cmi and takes its gain by double injection (Middlebrook): one AC run with a series voltage at the break gives Tv = -v(cms)/v(cmi), one with a current into the break gives Ti from the currents on its two sides, and T = (Tv Ti - 1)/(Tv + Ti + 2). Both sides stay loaded as in the closed loop, so the input pair's capacitance stays on cms. A reference loop of two transconductors with RC loads on both sides of its break runs in the same deck, and its measured margin must match its closed form within 0.1 deg (project row cm_loop_method_error). At ss the loop gain at 100 Hz is about 250 for both loops. The loop integrates the CM error over the whole cycle, so any disturbance that repeats every cycle is averaged into the CM that the next stage samples. Stage 2's sampler used to be such a disturbance: its bootstraps charged from A1's outputs when stage 2 started to track, a dip of up to 150 mV that left the CM 8 to 11 mV high at stage 2's sampling instant. Stage 2's gates now come from one bootstrap charged from vcm (see the note on A1's output CM at stage 2's sampling instant).
+The cmloop bench breaks each loop at cms/cmi and takes its gain by double injection (Middlebrook): one AC run with a series voltage at the break gives Tv = -v(cms)/v(cmi), one with a current into the break gives Ti from the currents on its two sides, and T = (Tv Ti - 1)/(Tv + Ti + 2). Both sides stay loaded as in the closed loop, so the input pair's capacitance stays on cms. A reference loop of two transconductors with RC loads on both sides of its break runs in the same deck, and its measured margin must match its closed form within 0.1 deg (project row cm_loop_method_error). At ss the loop gain at 100 Hz is about 250 for both loops (the bench's deck by hand on 2026-12-22, extracted stage-1 core). The loop integrates the CM error over the whole cycle, so any disturbance that repeats every cycle is averaged into the CM that the next stage samples. Stage 2's sampler used to be such a disturbance: its bootstraps charged from A1's outputs when stage 2 started to track, a dip of up to 150 mV that left the CM 8 to 11 mV high at stage 2's sampling instant. Stage 2's gates now come from one bootstrap charged from vcm (see the note on A1's output CM at stage 2's sampling instant).
 
 In the converter's residue bench, with the real stage 2, flashes and clock buffer, A1's output CM at stage 2's sampling instant is within 2.91 mV of vcm at every corner and at -40, 27 and 85 C, and A2's at flash 3's strobe within 4.47 mV (signoff sim residue, 2026-12-20, extracted stage-1 core). A2's larger figure comes from nbias and pbias, which move when A1 swings to an end code (see the note on A2's output CM and the bias lines).
 
@@ -85,7 +85,7 @@ The phase margins below are from signoff sim cmloop (2026-12-22, extracted stage
 | ss_n40C_1v70 | 67.2 deg | 70.9 deg | 66.1 deg | 3.3 / 2.4 MHz |
 | ff_85C_1v90 | 84.8 deg | 85.5 deg | 83.3 deg | 1.0 / 1.0 MHz |
 
-A 10 mV step on vcm (ss, by hand with the bench's deck and vcm's filter capacitor removed) overshoots A1's output CM by 1.7% and A2's by 2.3%.
+A 10 mV step on vcm (ss, the bench's deck by hand as a transient on 2026-12-22 with vcm's filter capacitor removed, extracted stage-1 core) overshoots A1's output CM by 1.7% and A2's by 2.3%.
 
 ## Current at tt
 
